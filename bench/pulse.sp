@@ -1,0 +1,41 @@
+* amprel_rx pulse response to 1.5, 5 and 300 uA returns
+.include ../cells/amprel_rx.spice
+.include fixtures.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+vdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 0.2
+vbench vbench 0 {vdd}
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* enables held high
+xldo_en vbench ldo_en vbench driver
+xstop_en vbench stop_en vbench driver
+
+* returns: 0.5 ns edges, 2.5 ns at half height
+iin 0 apd_source pwl(0 0 100n 0 100.5n 1.5u 102.5n 1.5u 103n 0
++ 300n 0 300.5n 5u 302.5n 5u 303n 0
++ 500n 0 500.5n 300u 502.5n 300u 503n 0)
+vreturn apd_source apd 0
+xbump apd in apd_bump
+
+xdut in ibias vdd 0 ldo_en stop_en stop amprel_rx
+xtdc stop vbench tdc_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(stop) i(vreturn) v(xdut.vldo) v(xdut.xafe.g2_sum) v(xdut.xafe.g2_out)
+tran 50p 700n
+let vdd = v(vdd)
+let stop = v(stop)
+let iin = i(vreturn)
+let vldo = v(xdut.vldo)
+let g2_out = v(xdut.xafe.g2_out)
+let g2_sum = v(xdut.xafe.g2_sum)
+wrdata pulse.txt vdd stop iin vldo g2_sum g2_out
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt amprel_rgc IN OUT NB GB GCG VLDO VSS
+
+* common-gate stage
+* weak inversion keeps its gate-source voltage low, which leaves room for the booster load
+Xcg OUT GCG IN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.54 V drop at tt keeps the drain 0.3 V above IN with high poly
+Xrl VLDO OUT VSS sky130_fd_pr__res_high_po w=0.35 l=11.58
+
+* booster
+* 85 uA and wide, because its noise reaches the input through the detector capacitance
+Xbst GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* booster gain 2.9 at tt within the 0.17 V left above the common-gate gate
+Xrb VLDO GB VSS sky130_fd_pr__res_high_po w=0.35 l=1.04
+
+* input sink
+* 4 times the bias diode
+Xsink IN NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bias noise filtered at 0.5 MHz
+Xrfilt NB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=159.6
+Xcfilt NBF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* input clamp
+* Off while GB sits above IN. A large return drives GB low through the booster,
+* which turns this device on and holds IN below 0.9 V at 300 uA.
+Xclamp VSS GB IN IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire estimate
+Cw_gb GB VSS 5f
+.ends

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reading it against the specification and working concrete cases by hand at the worst corner. The table keeps each fault that could be shown, the fix taken into the plan, and the testbench run or row that now covers it. R11 and R12 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The offset current was drawn out of the second gain stage's summing node. A return raises the RGC output and the two inverting stages lift the shaper input further, so with the offset of that sign the rest level sat above the trip point and moved away from it. No STOP at any corner.
+     - The offset is sourced into the summing node by a PMOS mirror on VLDO, so the shaper input rests about 0.25 V below its trip point. STOP is STOP_EN and not the shaper output. The polarity of every node is written down in the architecture.
+     - Rows pulse_5u, pulse_1u5 and function_typical. The pulse testbench prints the rest level, the trip point and the 5 uA peak at the shaper input.
+   * - R2
+     - serious
+     - The split assumed ideal 12 dB gain stages. A source resistance of the RGC and a loop gain of only 2 to 4 per inverter cost 4 to 7 dB, so the transimpedance at 150 MHz fell to about 90 dBohm at ss.
+     - Each stage is budgeted with its loaded gain R_f/(R_in + R_source) x T/(1 + T) and sized for a loop gain of 3 or more at ss_cold. The input stage is budgeted with its load.
+     - Row transimpedance. The ac testbench prints the RGC transimpedance and each stage's loaded gain.
+   * - R3
+     - moderate
+     - With 180 MHz of bandwidth and a 3.3 uA threshold the walk reached 1.9 to 2.0 ns. The inductive input of the RGC resonates with the 0.43 pF of detector and bump near 0.7 GHz, which the pole budget left out.
+     - Bandwidth floor of 250 MHz with the resonance counted, threshold 2.2 to 3.0 uA.
+     - Row walk. The ac testbench prints both band edges and the input impedance at 150 MHz.
+   * - R4
+     - moderate
+     - The VLDO window reached 1.60 V, but the pass device can give only about 1.56 V at 1.71 V. At ss_cold the loop would have been measured while no longer regulating.
+     - Window 1.30 to 1.50 V, gate-source share of the reference limited, pass device sized for 0.15 V at ss_hot and full load. The cross corners are swept outside the sign-off run.
+     - Row ldo_stability. The pulse testbench prints VLDO.
+   * - R5
+     - moderate
+     - With standard-threshold NMOS at tt the input sat at 0.61 V and the common-gate gate near 1.37 V, which left 30 mV across the booster load at 1.4 V.
+     - Booster and common-gate devices are low-threshold NMOS.
+     - Rows transimpedance and booster_stability at ss_cold.
+   * - R6
+     - moderate
+     - The bench's CLK driver draws about 3.4 uA at 125 MHz at ff_hot. Fed from the measured supply it alone breaks the 2 uA power-down limit.
+     - Drivers and loads of the testbenches run from a bench supply of their own. The VDD pin is measured through a 0 V source and averaged over whole CLK cycles after VLDO has discharged.
+     - Row powerdown_current.
+   * - R7
+     - moderate
+     - RST_N only preset the wake count. With EN_RANGE high during reset the counter was unknown in simulation and could start anywhere in silicon, so READY could rise early in the VLDO ramp.
+     - The sequencing flip-flops are cleared by RST_N low or EN_RANGE low.
+     - Row wakeup_quiet. The reset test with EN_RANGE high is not built yet and is listed in signoff/pending.
+   * - R8
+     - moderate
+     - WAKE_LOAD rising while CLK is high opens the static clock gate mid-phase. A gated pulse shorter than a flip-flop's minimum can write a mixed count.
+     - WAKE_LOAD is synchronised like EN_RANGE on a load clock of its own. The count is taken into a shadow register and copied into the wake count on later edges. A hold flip-flop keeps the load gate open until the first falling CLK edge after the strobe, so the end of a strobe never cuts a gated pulse short. WAKE_CYCLES is held while WAKE_LOAD is high.
+     - The wake testbench writes with strobes that rise while CLK is high, and the project row wake_count checks the count that took effect. The sequencer testbench with writes at random phases is not built yet and is listed in signoff/pending.
+   * - R9
+     - moderate
+     - One asynchronous clear dropped READY and STOP_EN together. STOP reaches its pin later than READY, so a return at the end of a window could give a STOP edge after READY had fallen.
+     - READY falls only after a delayed copy of STOP_EN has fallen, with the delay longer than the mask gate and STOP driver.
+     - Row stop_masked, with a return placed at the fall of EN_RANGE.
+   * - R10
+     - moderate
+     - Twenty flip-flops clocked at 125 MHz draw 80 to 85 uA against a 50 uA budget.
+     - Budget raised to 90 uA, the counter stops after READY and the wake count is clocked only on writes.
+     - Row active_current.
+   * - R11
+     - moderate
+     - The power-down current is measured on the netlist from synthesis, where CLK drives only static gate inputs. The sequencer that ships comes from the placement and routing flow, whose clock-tree step can buffer CLK ahead of the two static gates. Such a buffer toggles at 125 MHz in power-down and, at about 2 uA for one kit clock pin at ff_hot, breaks the 2 uA limit while every flow row passes.
+     - Not built yet. The flow must place no buffer between the CLK pin and its static gates, and the wake testbench must then take the sequencer from the routed netlist.
+     - Listed in signoff/pending under the flow.
+   * - R12
+     - moderate
+     - WAKE_LOAD stops its own clock. A short strobe passes too few edges through the gate to write, and after a long strobe the load synchroniser keeps its ones when the clock stops, so a second write starts from stale state. A wake testbench that writes 200 over the reset value of 200 cannot see a lost write.
+     - The load synchroniser is cleared asynchronously while WAKE_LOAD is low and the count is copied once for each strobe. WAKE_LOAD must be high for at least four CLK cycles and low for at least two between strobes, as the port table states.
+     - The wake testbench resets, writes 37, then writes 200, and the project row wake_count checks that READY follows the written 200.
+
+Facts checked with the plan and kept for the design: the input sink's bias is filtered below 1 MHz, or its mirror noise alone is about 270 nA. The reference resistor is res_high_po, because res_xhigh_po loses its temperature coefficient in ngspice. The kit's hd cells use high-threshold PMOS, so a VLDO-high input draws no static current in them.

@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from meas import ac, pulse, ripple, wake, waves
+
+SWING = 1.8
+
+
+def ramp(time, start, end, low, high, edge=0.2e-9):
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((end - time) / edge, 0, 1)
+    return low + (high - low) * np.minimum(rise, fall)
+
+
+def trapezoid(time, start, amplitude):
+    return amplitude * np.clip(np.minimum((time - start) / 0.5e-9, (start + 3e-9 - time) / 0.5e-9), 0, 1)
+
+
+def pulse_table(order=("1u5", "5u", "300u"), stop_after=("5u", "300u"), delays=None):
+    delays = delays or {"5u": 4e-9, "300u": 2e-9, "1u5": 6e-9}
+    time = np.arange(0, 700e-9, 20e-12)
+    current = np.full_like(time, 3.4e-9)
+    stop = np.zeros_like(time)
+    rest = 0.45
+    shaper_in = np.full_like(time, rest)
+    summing = np.full_like(time, 0.7)
+    for index, name in enumerate(order):
+        start = 50e-9 + 200e-9 * index
+        current += trapezoid(time, start, pulse.AMPLITUDES[name])
+        if name in stop_after:
+            half = start + 0.25e-9
+            stop = np.maximum(stop, ramp(time, half + delays[name] - 0.1e-9, half + delays[name] + 10e-9, 0, SWING))
+        if name == "5u":
+            shaper_in += trapezoid(time, start, 0.5)
+    return {"time": time, "iin": current, "stop": stop, "g2_out": shaper_in, "g2_sum": summing,
+            "vldo": np.full_like(time, 1.4), "vdd": np.full_like(time, SWING)}
+
+
+def test_pulse_figures_of_a_known_response():
+    figures = pulse.measure(pulse_table())
+    assert figures["edges_1u5"] == 0
+    assert figures["edges_5u"] == 1
+    assert figures["edges_300u"] == 1
+    assert figures["delay_5u_ns"] == pytest.approx(4.0, abs=0.05)
+    assert figures["delay_300u_ns"] == pytest.approx(2.0, abs=0.05)
+    assert figures["walk_ns"] == pytest.approx(2.0, abs=0.05)
+    assert figures["rest_v"] == pytest.approx(0.45)
+    assert figures["peak_5u_v"] == pytest.approx(0.95, abs=0.01)
+    assert figures["trip_v"] == pytest.approx(0.7)
+    assert figures["threshold_ua"] == pytest.approx(5.0 * 0.25 / 0.5, rel=0.02)
+
+
+def test_pulse_walk_sign_follows_the_slower_return():
+    figures = pulse.measure(pulse_table(delays={"5u": 2e-9, "300u": 3.5e-9, "1u5": 0}))
+    assert figures["walk_ns"] == pytest.approx(-1.5, abs=0.05)
+
+
+def test_pulse_order_does_not_matter_and_a_false_edge_is_counted():
+    figures = pulse.measure(pulse_table(order=("300u", "1u5", "5u"), stop_after=("300u", "1u5", "5u")))
+    assert (figures["edges_1u5"], figures["edges_5u"], figures["edges_300u"]) == (1, 1, 1)
+
+
+def test_pulse_missing_edge_leaves_walk_unmeasured():
+    figures = pulse.measure(pulse_table(stop_after=("300u",)))
+    assert figures["edges_5u"] == 0
+    assert "walk_ns" not in figures
+
+
+def test_pulse_with_unknown_amplitude_fails():
+    table = pulse_table()
+    table["iin"] = table["iin"] * 2.0
+    with pytest.raises(waves.WaveError):
+        pulse.measure(table)
+
+
+def test_ripple_counts_every_edge():
+    time = np.arange(0, 400e-9, 20e-12)
+    stop = ramp(time, 100e-9, 110e-9, 0, SWING) + ramp(time, 300e-9, 305e-9, 0, SWING)
+    assert ripple.measure({"time": time, "stop": stop, "vdd": np.full_like(time, SWING)}) == {"false_edges": 2}
+
+
+def wake_table(extra_stop=None, ready_late=0.0):
+    period = 8e-9
+    time = np.arange(0, 2400e-9, 50e-12)
+    clock = SWING * (((time + 2e-9) % period) < period / 2)
+    enable_at, disable_at = 100e-9, 1900e-9
+    ready_at = enable_at + 203 * period + ready_late
+    pulse_at = ready_at + 50e-9
+    en_range = ramp(time, enable_at, disable_at, 0, SWING)
+    ldo_en = ramp(time, enable_at + 20e-9, disable_at + 0.5e-9, 0, SWING)
+    ready = ramp(time, ready_at, disable_at + 2e-9, 0, SWING)
+    vldo = np.where((time > enable_at + 20e-9) & (time < disable_at), 1.4 * (1 - np.exp(-(time - enable_at - 20e-9) / 100e-9)), 0.0)
+    current = 3.4e-9 + trapezoid(time, pulse_at, 5e-6) + trapezoid(time, disable_at - 3e-9, 5e-6)
+    stop = ramp(time, pulse_at + 4e-9, pulse_at + 14e-9, 0, SWING)
+    if extra_stop is not None:
+        stop = np.maximum(stop, ramp(time, extra_stop, extra_stop + 5e-9, 0, SWING))
+    supply = np.where(vldo > 0.05, 1e-3, 1e-6) + np.where((time % period) < 1e-9, 8e-6, 0.0)
+    return {"time": time, "vdd": np.full_like(time, SWING), "clk": clock, "en_range": en_range, "ldo_en": ldo_en,
+            "ready": ready, "stop": stop, "iin": current, "ivdd": supply, "vldo": vldo,
+            "rgc_out": 0.9 * vldo / 1.4, "g1_out": 0.6 * vldo / 1.4, "g2_out": 0.5 * vldo / 1.4}
+
+
+def test_wake_figures_of_a_known_sequence():
+    figures = wake.measure(wake_table())
+    assert figures["stop_edges"] == 1
+    assert figures["early_edges"] == 0
+    assert figures["masked_edges"] == 0
+    assert figures["ready_cycles"] == pytest.approx(203, abs=0.01)
+    assert figures["pulse_after_ready_ns"] == pytest.approx(50, abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(100 * np.log(1.4 / 0.01), rel=0.02)
+    assert figures["i_active_ma"] == pytest.approx(1.001, rel=1e-3)
+    assert figures["i_powerdown_ua"] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_wake_counts_an_edge_before_ready_as_early_and_masked():
+    figures = wake.measure(wake_table(extra_stop=600e-9))
+    assert figures["early_edges"] == 1
+    assert figures["masked_edges"] == 1
+    assert figures["stop_edges"] == 1
+
+
+def test_wake_counts_an_edge_after_ready_fell_as_masked_only():
+    figures = wake.measure(wake_table(extra_stop=1950e-9))
+    assert figures["early_edges"] == 0
+    assert figures["masked_edges"] == 1
+
+
+def test_wake_without_power_down_window_fails():
+    table = wake_table()
+    table["vldo"] = np.full_like(table["time"], 1.4)
+    with pytest.raises(waves.WaveError):
+        wake.measure(table)
+
+
+def test_ac_figures_of_a_known_band_pass():
+    frequency = np.logspace(5, 10, 501)
+    s = 1j * frequency
+    shaper_in = 1e5 * (s / 2e6) / (1 + s / 2e6) / (1 + s / 400e6)
+    first = shaper_in / 3.0
+    rgc = first / -3.5
+    table = {"frequency": frequency, "g2_out": shaper_in, "g1_out": first, "rgc_out": rgc,
+             "vin": 100.0 * (1 + s / 1e9), "iin": np.ones_like(s)}
+    noise = {"frequency": frequency, "onoise": np.full(frequency.shape, 1e-4 / np.sqrt(1e9))}
+    figures = ac.measure(table, noise)
+    assert figures["tz_midband_dbohm"] == pytest.approx(100.0, abs=0.05)
+    assert figures["f_high_mhz"] == pytest.approx(400, rel=0.03)
+    assert figures["f_low_mhz"] == pytest.approx(2, rel=0.03)
+    assert figures["gain2_db"] == pytest.approx(20 * np.log10(3.0), abs=0.01)
+    assert figures["gain1_db"] == pytest.approx(20 * np.log10(3.5), abs=0.01)
+    assert figures["noise_in_rms_na"] == pytest.approx(1e-4 * np.sqrt(0.999) / 1e5 * 1e9, rel=0.01)
+    assert figures["zin_150mhz_ohm"] == pytest.approx(100 * abs(1 + 1j * 0.15), rel=0.01)
