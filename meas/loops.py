@@ -1,10 +1,9 @@
 """Phase margins of the feedback loops, each broken by a Tian probe."""
 
-import numpy as np
-
-from meas import loop, waves
+from meas import loop, spectrum, waves
 
 LOOPS = {"ldo": ["ldo"], "booster": ["booster"], "gain": ["gain1", "gain2"]}
+MIDBAND_HZ = 30e6
 
 
 def measure(table):
@@ -18,7 +17,7 @@ def measure(table):
                                       waves.column(table, f"{probe}_ip"))
             margins.append(loop.phase_margin(frequency, ratio))
             figures[f"{probe}_unity_mhz"] = loop.unity_frequency(frequency, ratio) / 1e6
-            figures[f"{probe}_dc_gain"] = float(np.abs(ratio[0]))
+            figures[f"{probe}_loop_gain_30mhz"] = abs(spectrum.at_frequency(frequency, ratio, MIDBAND_HZ))
         figures[f"{figure}_pm_deg"] = min(margins)
     return figures
 

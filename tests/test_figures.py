@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import ac, pulse, ripple, wake, waves
+from meas import ac, loop, loops, pulse, ripple, wake, waves
 
 SWING = 1.8
 
@@ -149,3 +149,36 @@ def test_ac_figures_of_a_known_band_pass():
     assert figures["gain1_db"] == pytest.approx(20 * np.log10(3.5), abs=0.01)
     assert figures["noise_in_rms_na"] == pytest.approx(1e-4 * np.sqrt(0.999) / 1e5 * 1e9, rel=0.01)
     assert figures["zin_150mhz_ohm"] == pytest.approx(100 * abs(1 + 1j * 0.15), rel=0.01)
+
+
+def loop_probe(ratio, source=1e3, load=9e3):
+    """Probe columns of a loop whose return ratio is ratio, with a resistive source and load."""
+    forward = -ratio * (source + load) / load
+    voltage_b = 1.0 / (1.0 - forward + source / load)
+    node = 1.0 / (1.0 / load - (forward - 1.0) / source)
+    return voltage_b - 1.0, voltage_b, -(forward - 1.0) * node / source
+
+
+def test_loops_figures_take_the_worse_gain_stage_in_either_order():
+    frequency = np.logspace(3, 11, 801)
+    s = 1j * frequency
+    fast = 20.0 / ((1 + s / 1e7) * (1 + s / 1e10))
+    slow = 20.0 / ((1 + s / 1e7) * (1 + s / 2e8))
+    for first, second in ((fast, slow), (slow, fast)):
+        table = {"frequency": frequency}
+        for name, ratio in (("ldo", fast), ("booster", fast), ("gain1", first), ("gain2", second)):
+            va, vb, ip = loop_probe(ratio)
+            table.update({f"{name}_va": va, f"{name}_vb": vb, f"{name}_ip": ip})
+        figures = loops.measure(table)
+        assert figures["gain_pm_deg"] == pytest.approx(loop.phase_margin(frequency, slow), abs=0.01)
+        assert figures["gain_pm_deg"] < 60
+        assert figures["ldo_pm_deg"] > figures["gain_pm_deg"] + 20
+        assert figures["gain1_loop_gain_30mhz"] == pytest.approx(abs(20.0 / (1 + 3j)), rel=0.02)
+
+
+def test_loops_with_a_missing_probe_fail():
+    frequency = np.logspace(3, 11, 81)
+    va, vb, ip = loop_probe(10.0 / (1 + 1j * frequency / 1e7))
+    table = {"frequency": frequency, "ldo_va": va, "ldo_vb": vb, "ldo_ip": ip}
+    with pytest.raises(waves.WaveError):
+        loops.measure(table)

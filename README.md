@@ -35,7 +35,28 @@ READY rises on the (N + 2)th CLK edge after EN_RANGE rises, for a wake count N, 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic: every block as transistors with estimated wire loads, and the whole circuit with the sequencer synthesised to kit cells. They were made by one `make test` run of `signoff run signoff/amprel.toml` on a clean clone (five corners, 20 mismatch samples at each for the pulse rows), which ended SIGNOFF OPEN with every transistor row met and only the parts listed in signoff/pending open. The worst corner is the one that comes closest to the limit.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Transimpedance at 150 MHz, IN to shaper input | 94 dBohm or more | 100.3 dBohm | 98.9 dBohm (ss_cold) |
+| Input noise, 1 MHz to 1 GHz, over midband | 180 nA rms or less | 104.5 nA | 123 nA (ss_hot) |
+| STOP edges for 5 uA, 300 uA and 1.5 uA | 1, 1 and 0 | 1, 1, 0 | the same at every corner and in all 100 mismatch samples |
+| Walk, 5 uA against 300 uA | 2.0 ns or less (1.2 ns stretch) | 0.93 ns | 1.07 ns (ss_cold) |
+| Whole circuit, STOP edges for a 5 uA return 50 ns after READY | exactly 1 | 1 | 1 at every corner |
+| Whole circuit, STOP edges before that return | 0 | 0 | 0 |
+| Whole circuit, STOP edges while READY is low | 0 | 0 | 0 |
+| Self-biased stages settled after LDO_EN | 1600 ns or less | 700 ns | 700 ns (tt) |
+| Active supply current | 1.2 mA or less at tt | 0.447 mA | |
+| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.277 uA (ff_hot) |
+| LDO loop phase margin | 45 deg or more | 78.6 deg | 71.2 deg (ss_cold) |
+| Booster loop phase margin | 45 deg or more | 103 deg | 98.9 deg (ff_cold) |
+| Gain stage loop phase margin | 45 deg or more | 87.8 deg | 79.6 deg (ss_cold) |
+| False STOP edges with 20 mV of 125 MHz ripple on VDD (stretch) | 0 | 0 | 0 at every corner |
+
+The same run printed these figures at tt: midband transimpedance 100.6 dBohm at 30 MHz, a band from 3.3 MHz to 315 MHz, an input impedance of 438 ohm at 150 MHz, loaded gains of 78.5 dBohm for the RGC and 10.8 dB and 11.4 dB for the gain stages, VLDO 1.404 V, the shaper input resting at 0.419 V against an estimated trip point of 0.697 V, a 5 uA peak of 0.961 V, and STOP delays of 1.46 ns at 5 uA and 0.52 ns at 300 uA. The estimated threshold referred to the input is 2.56 uA at tt and 3.10 uA at ff_hot. The plan's bandwidth floor of 250 MHz is missed at ff_cold (238 MHz) and ff_hot (189 MHz), and these misses are listed in signoff/pending with the others.
+
+The model, the sequencer's own testbench and reset test, the sequencer's placement and routing, the drawn and extracted core, the planted faults and the datasheet are not built yet.
 
 ## Use
 
