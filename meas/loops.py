@@ -1,9 +1,9 @@
 """Phase margins of the feedback loops, each broken by a Tian probe."""
 
 from meas import loop, spectrum, waves
+from meas.ac import MIDBAND_HZ
 
 LOOPS = {"ldo": ["ldo"], "booster": ["booster"], "gain": ["gain1", "gain2"]}
-MIDBAND_HZ = 30e6
 
 
 def measure(table):

@@ -60,7 +60,7 @@ The model, the sequencer's own testbench and reset test, the sequencer's placeme
 
 ## Use
 
-The project needs the `signoff` command, which judges every figure against the specification, with ngspice 45, Yosys, Icarus Verilog, the sky130A kit under PDK_ROOT (default /opt/pdk), and Python 3 with NumPy and pytest (requirements.txt). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs the `signoff` command, which judges every figure against the specification, with ngspice 45, Yosys, the sky130A kit under PDK_ROOT (default /opt/pdk), and Python 3 with NumPy and pytest (requirements.txt). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 The main job, the whole circuit with its synthesised sequencer waking up at the typical corner and answering a 5 uA return 50 ns after READY:
 
