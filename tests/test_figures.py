@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import ac, loop, loops, pulse, ripple, wake, waves
+from probe_model import probe_columns
 
 SWING = 1.8
 
@@ -151,14 +152,6 @@ def test_ac_figures_of_a_known_band_pass():
     assert figures["zin_150mhz_ohm"] == pytest.approx(100 * abs(1 + 1j * 0.15), rel=0.01)
 
 
-def loop_probe(ratio, source=1e3, load=9e3):
-    """Probe columns of a loop whose return ratio is ratio, with a resistive source and load."""
-    forward = -ratio * (source + load) / load
-    voltage_b = 1.0 / (1.0 - forward + source / load)
-    node = 1.0 / (1.0 / load - (forward - 1.0) / source)
-    return voltage_b - 1.0, voltage_b, -(forward - 1.0) * node / source
-
-
 def test_loops_figures_take_the_worse_gain_stage_in_either_order():
     frequency = np.logspace(3, 11, 801)
     s = 1j * frequency
@@ -167,7 +160,7 @@ def test_loops_figures_take_the_worse_gain_stage_in_either_order():
     for first, second in ((fast, slow), (slow, fast)):
         table = {"frequency": frequency}
         for name, ratio in (("ldo", fast), ("booster", fast), ("gain1", first), ("gain2", second)):
-            va, vb, ip = loop_probe(ratio)
+            va, vb, ip = probe_columns(ratio)
             table.update({f"{name}_va": va, f"{name}_vb": vb, f"{name}_ip": ip})
         figures = loops.measure(table)
         assert figures["gain_pm_deg"] == pytest.approx(loop.phase_margin(frequency, slow), abs=0.01)
@@ -178,7 +171,7 @@ def test_loops_figures_take_the_worse_gain_stage_in_either_order():
 
 def test_loops_with_a_missing_probe_fail():
     frequency = np.logspace(3, 11, 81)
-    va, vb, ip = loop_probe(10.0 / (1 + 1j * frequency / 1e7))
+    va, vb, ip = probe_columns(10.0 / (1 + 1j * frequency / 1e7))
     table = {"frequency": frequency, "ldo_va": va, "ldo_vb": vb, "ldo_ip": ip}
     with pytest.raises(waves.WaveError):
         loops.measure(table)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from meas import loop, waves
+from probe_model import probe_runs
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -13,16 +14,6 @@ CASES = pathlib.Path(__file__).parent / "cases"
 def two_pole(frequency, gain, first_hz, second_hz):
     s = 1j * frequency
     return gain / ((1 + s / first_hz) * (1 + s / second_hz))
-
-
-def probe_runs(forward, source_impedance, load_impedance):
-    """Voltage-run v(a), v(b) and current-run i(Vp) of an amplifier forward = v(a)/v(b) unloaded."""
-    voltage_b = 1.0 / (1.0 - forward + source_impedance / load_impedance)
-    voltage_a = voltage_b - 1.0
-    # current run: node voltage v, driver current into the probe (forward - 1) v / Za
-    node = 1.0 / (1.0 / load_impedance - (forward - 1.0) / source_impedance)
-    driver = (forward - 1.0) * node / source_impedance
-    return voltage_a, voltage_b, -driver
 
 
 def test_return_ratio_of_a_loaded_inverting_amplifier():
