@@ -1,8 +1,13 @@
 .subckt amprel_gain IN OUT SUM GATE VLDO VSS
 
 * input and feedback network
-Xrin IN SUM VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
-Xrf OUT SUM VSS sky130_fd_pr__res_high_po w=0.35 l=94.37
+* one array of equal segments, so the gain is a ratio of 5 that holds over mismatch and corners
+Xrin IN SUM VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
+Xrf1 OUT rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
+Xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
+Xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
+Xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
+Xrf5 rf4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
 * Cancels the inverter's gate-drain capacitance across the feedback resistor,
 * which would otherwise put a pole near 150 MHz.
 Xcx IN SUM sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
@@ -27,6 +32,4 @@ Xp8 OUT GATE VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 
 Xn9 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp9 OUT GATE VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimate
-Cw_out OUT VSS 10f
 .ends

@@ -24,6 +24,4 @@ Xcfilt NBF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * which turns this device on and holds IN below 0.9 V at 300 uA.
 Xclamp VSS GB IN IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimate
-Cw_gb GB VSS 5f
 .ends
