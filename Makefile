@@ -7,9 +7,9 @@ export PDK_ROOT
 RTL_BUILD := build/rtl
 SEQUENCER := $(RTL_BUILD)/amprel_sequencer
 
-.PHONY: all sequencer test wake clean
+.PHONY: all sequencer layout test wake crossed clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(SEQUENCER).v $(SEQUENCER).json $(SEQUENCER).spice
 
@@ -19,6 +19,19 @@ $(SEQUENCER).v $(SEQUENCER).json &: rtl/amprel_sequencer.sv synth/amprel_sequenc
 
 $(SEQUENCER).spice: $(SEQUENCER).json synth/spice_netlist.py
 	$(PYTHON) synth/spice_netlist.py $< $@
+
+# core layout, drawn by its script from the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := build/layout/amprel_afe.gds
+
+layout: $(CORE)
+
+$(CORE): layout/amprel_afe.tcl layout/amprel_afe_front.tcl layout/amprel_afe_back.tcl cells/amprel_gain.spice
+	mkdir -p build/layout
+	$(MAGIC) layout/amprel_afe.tcl
+
+doc/amprel_afe_layout.png: $(CORE) layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$(CORE) -rd png=$@
 
 # whole circuit at tt, the main job
 wake: sequencer
@@ -32,5 +45,15 @@ test: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# crossed corners, outside CI; the logs are kept and a failure is reported after every bench has run
+CROSSED := ss_cold_rhigh,ss_hot_rhigh,ff_cold_rlow,ff_hot_rlow,ff_hot_vlow,ss_cold_vhigh,sf_cold,fs_hot
+CROSSED_BENCHES := ac loops pulse mask
+
+crossed: all
+	mkdir -p build/crossed
+	status=0; for bench in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/$$bench \
+	    > build/crossed/$$bench.log 2>&1 || status=1; cat build/crossed/$$bench.log; done; exit $$status
+
 clean:
-	rm -rf $(RTL_BUILD)
+	rm -rf $(RTL_BUILD) build/layout

@@ -10,14 +10,15 @@ vbench vbench 0 {vdd}
 ibias 0 ibias 10u
 ribias ibias 0 10meg
 
-* enables held high
+* reset released, enables held high
+xrst vbench rst_n vbench driver
 xldo_en vbench ldo_en vbench driver
 xstop_en vbench stop_en vbench driver
 
 ireturn 0 apd dc 0 ac 1
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 ldo_en stop_en stop amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
 xtdc stop vbench tdc_load
 
 .control

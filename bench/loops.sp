@@ -14,7 +14,8 @@ vbench vbench 0 {vdd}
 ibias 0 ibias 10u
 ribias ibias 0 10meg
 
-* enables held high
+* reset released, enables held high
+xrst vbench rst_n vbench driver
 xldo_en vbench ldo_en vbench driver
 xstop_en vbench stop_en vbench driver
 
@@ -35,7 +36,7 @@ xcc2 g1_out g2_in sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xgain2 g2_in g2_out g2_sum g2_gate vldo 0 amprel_gain
 xrofs iofs g2_sum 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
 xshaper g2_out sh_out vldo 0 amprel_shaper
-xstop sh_out stop_en stop vdd 0 amprel_stop
+xstop sh_out stop_en ldo_en rst_n stop mask vdd 0 amprel_stop
 cw_in in 0 10f
 cw_rgc rgc_out 0 17.1f
 cw_g2in g2_in 0 23.2f

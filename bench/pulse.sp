@@ -10,18 +10,20 @@ vbench vbench 0 {vdd}
 ibias 0 ibias 10u
 ribias ibias 0 10meg
 
-* enables held high
+* reset released, enables held high
+xrst vbench rst_n vbench driver
 xldo_en vbench ldo_en vbench driver
 xstop_en vbench stop_en vbench driver
 
 * returns: 0.5 ns edges, 2.5 ns at half height
-iin 0 apd_source pwl(0 0 100n 0 100.5n 1.5u 102.5n 1.5u 103n 0
-+ 300n 0 300.5n 5u 302.5n 5u 303n 0
-+ 500n 0 500.5n 300u 502.5n 300u 503n 0)
+* 100 ns apart, which is more than the 300 uA tail and the coupling recovery need
+iin 0 apd_source pwl(0 0 60n 0 60.5n 1.5u 62.5n 1.5u 63n 0
++ 160n 0 160.5n 5u 162.5n 5u 163n 0
++ 260n 0 260.5n 300u 262.5n 300u 263n 0)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 ldo_en stop_en stop amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
 xtdc stop vbench tdc_load
 
 .control
@@ -29,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(stop) i(vreturn) v(xdut.vldo) v(xdut.xafe.g2_sum) v(xdut.xafe.g2_out)
-tran 50p 700n
+tran 0.1n 300n
 let vdd = v(vdd)
 let stop = v(stop)
 let iin = i(vreturn)

@@ -1,4 +1,4 @@
-* amprel wake-up at the default count, a return after READY and one at the end of the window
+* amprel wake-up at the default count, a return after READY and a large one at the end of the window
 .include ../cells/amprel.spice
 .include fixtures.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -11,7 +11,9 @@
 .param first_return={ready + 50n}
 .param disable={first_return + 70n}
 .param last_return={disable - 1.2n}
-.param finish={disable + 200n}
+* VLDO is below 10 mV about 100 ns after the fall of EN_RANGE at ss_hot, and the power-down
+* average then takes ten whole cycles from the next clock edge
+.param finish={disable + 110n + 11*period}
 .csparam finish={finish}
 
 * supplies, pin current through vmeasure
@@ -46,9 +48,9 @@ xw5 bit5 w5 vbench driver
 xw6 bit6 w6 vbench driver
 xw7 bit7 w7 vbench driver
 
-* returns of 5 uA, 0.5 ns edges, 2.5 ns at half height
+* returns of 5 uA after READY and 300 uA just before the end of the window, 0.5 ns edges, 2.5 ns at half height
 iin 0 apd_source pwl(0 0 {first_return} 0 {first_return + 0.5n} 5u {first_return + 2.5n} 5u {first_return + 3n} 0
-+ {last_return} 0 {last_return + 0.5n} 5u {last_return + 2.5n} 5u {last_return + 3n} 0)
++ {last_return} 0 {last_return + 0.5n} 300u {last_return + 2.5n} 300u {last_return + 3n} 0)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 

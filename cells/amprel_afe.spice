@@ -3,15 +3,16 @@
 .include amprel_shaper.spice
 .include amprel_stop.spice
 
-.subckt amprel_afe IN NB IOFS VLDO VDD VSS STOP_EN STOP
+.subckt amprel_afe IN NB IOFS VLDO VDD VSS RST_N LDO_EN STOP_EN STOP MASK
 
 * input stage, booster loop closed on rgc_gb
 xrgc IN rgc_out NB rgc_gb rgc_gb VLDO VSS amprel_rgc
 
 * gain stages
-Xcc1 rgc_out g1_in sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* top plate first, bottom plates on the driven side
+Xcc1 g1_in rgc_out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xgain1 g1_in g1_out g1_sum g1_sum VLDO VSS amprel_gain
-Xcc2 g1_out g2_in sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Xcc2 g2_in g1_out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xgain2 g2_in g2_out g2_sum g2_sum VLDO VSS amprel_gain
 
 * threshold offset
@@ -21,11 +22,6 @@ Xrofs IOFS g2_sum VSS sky130_fd_pr__res_high_po w=0.35 l=9.07
 
 * shaper and stop
 xshaper g2_out sh_out VLDO VSS amprel_shaper
-xstop sh_out STOP_EN STOP VDD VSS amprel_stop
+xstop sh_out STOP_EN LDO_EN RST_N STOP MASK VDD VSS amprel_stop
 
-* wire estimates, with the coupling capacitor bottom plates
-Cw_in IN VSS 10f
-Cw_rgc rgc_out VSS 17.1f
-Cw_g2in g2_in VSS 23.2f
-Cw_g2 g2_out VSS 10f
 .ends

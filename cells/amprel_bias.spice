@@ -25,7 +25,7 @@ XNt2 nt IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XSt ITAIL LDO_EN nt VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, tail node near 0.3 V
 
 * offset current, sourced from VLDO
-* IOFS is 0.48 uA per um of XPoo width (2.95 uA at w=6.15). Change only the width of XPoo to move it.
+* IOFS is 0.48 uA per um of XPoo width (3.5 uA at w=7.3). Change only the width of XPoo to move it.
 XNo no nbf VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same device as the diode
 XSo po LDO_EN no VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XPo1 po po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2 uA, sized for matching
@@ -33,5 +33,5 @@ XPo2 po po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 XPo3 po po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XPo4 po po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XPo5 po po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-XPoo IOFS po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=6.15 l=8 ad=1.78 as=1.78 pd=12.88 ps=12.88 $ 2.95 uA at tt, threshold 2.4 uA
+XPoo IOFS po VLDO VLDO sky130_fd_pr__pfet_01v8_lvt w=7.3 l=8 ad=2.12 as=2.12 pd=15.18 ps=15.18 $ 3.5 uA at tt, threshold 2.3 uA on the extracted core
 .ends amprel_bias

@@ -8,9 +8,10 @@ Xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
 Xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
 Xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
 Xrf5 rf4 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=18.53
-* Cancels the inverter's gate-drain capacitance across the feedback resistor,
-* which would otherwise put a pole near 150 MHz.
-Xcx IN SUM sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31
+* Cancels the capacitance across the feedback resistor, the inverters' gate-drain
+* overlap and about 5 fF of drawn wiring in the interleaved row, which would
+* otherwise put a pole near 150 MHz. Sized on the extracted core.
+Xcx IN SUM sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 
 * inverter, nine units, loop gain 3.5 at tt
 Xn1 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58

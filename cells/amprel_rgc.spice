@@ -8,7 +8,13 @@ Xrl VLDO OUT VSS sky130_fd_pr__res_high_po w=0.35 l=11.58
 
 * booster
 * 85 uA and wide, because its noise reaches the input through the detector capacitance
-Xbst GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* w=60 drawn as six fingers
+Xbst1 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbst2 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbst3 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbst4 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbst5 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbst6 GB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * booster gain 2.9 at tt within the 0.17 V left above the common-gate gate
 Xrb VLDO GB VSS sky130_fd_pr__res_high_po w=0.35 l=1.04
 
@@ -16,7 +22,14 @@ Xrb VLDO GB VSS sky130_fd_pr__res_high_po w=0.35 l=1.04
 * 4 times the bias diode
 Xsink IN NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bias noise filtered at 0.5 MHz
-Xrfilt NB NBF VSS sky130_fd_pr__res_high_po w=0.35 l=159.6
+* l=159.6 drawn as seven equal segments in series
+Xrfilt1 NB filt1 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt2 filt1 filt2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt3 filt2 filt3 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt4 filt3 filt4 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt5 filt4 filt5 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt6 filt5 filt6 VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
+Xrfilt7 filt6 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
 Xcfilt NBF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * input clamp

@@ -1,4 +1,4 @@
-"""Figures of the pulse testbench: edges for each return, delays, walk, levels."""
+"""Figures of the pulse testbench: edges for each return, delays, walk, STOP width, levels."""
 
 import numpy as np
 
@@ -56,6 +56,10 @@ def measure(table):
 
     if "delay_5u_ns" in figures and "delay_300u_ns" in figures:
         figures["walk_ns"] = figures["delay_5u_ns"] - figures["delay_300u_ns"]
+
+    shortest = edges.shortest_pulse(time, stop, swing)
+    if shortest is not None:
+        figures["stop_min_width_ns"] = shortest * 1e9
 
     first = pulses[0][0]
     quiet = (time > 0.5 * first) & (time < first)

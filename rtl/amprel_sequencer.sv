@@ -4,6 +4,7 @@ module amprel_sequencer (
     input  logic       en_range,
     input  logic       wake_load,
     input  logic [7:0] wake_cycles,
+    input  logic       mask,
     output logic       ldo_en,
     output logic       stop_en,
     output logic       ready
@@ -18,10 +19,11 @@ module amprel_sequencer (
 
     logic       range_clear_n;
     logic [1:0] range_sync;
+    logic       chain_on;
     logic [7:0] cycle_count;
     logic [7:0] next_count;
     logic       wake_done;
-    logic [DELAY_STAGES:0] stop_delayed;
+    logic [DELAY_STAGES:0] ready_delayed;
 
     logic       load_clear_n;
     logic       gate_clear_n;
@@ -57,7 +59,7 @@ module amprel_sequencer (
             stop_en     <= 1'b0;
         end else begin
             range_sync <= {range_sync[0], 1'b1};
-            if (ldo_en && !wake_done) begin
+            if (chain_on && !wake_done) begin
                 cycle_count <= next_count;
                 wake_done   <= next_count == wake_count;
             end
@@ -65,22 +67,26 @@ module amprel_sequencer (
         end
     end
 
-    assign ldo_en = range_sync[1];
+    assign chain_on = range_sync[1];
 
-    // ready release
-    // stop_en is cleared together with wake_done, so ready is held by a delayed
-    // copy of stop_en until the mask gate and the STOP driver have closed.
+    // end of a window
+    // Nothing below may wait for clk, because the clock gate closes with EN_RANGE.
+    // READY is held by the mask that amprel_stop returns, and the OR sits ahead of
+    // the delay line so that READY cannot fall and rise again when a window ends
+    // just as the mask opens. LDO_EN is held by READY, because a chain powered down
+    // first holds the shaper active and the mask would never close.
     // clkdlybuf4s50 is used because the 0.5 um PMOS of dlygate4sd3 has a model
     // bin with negative Dsub and Pclm at ss, which stops ngspice.
-    assign stop_delayed[0] = stop_en;
+    assign ready_delayed[0] = wake_done | mask;
 
-    for (genvar stage = 0; stage < DELAY_STAGES; stage++) begin : stop_delay
+    for (genvar stage = 0; stage < DELAY_STAGES; stage++) begin : ready_delay
         (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (
-            .A(stop_delayed[stage]), .X(stop_delayed[stage + 1])
+            .A(ready_delayed[stage]), .X(ready_delayed[stage + 1])
         );
     end
 
-    assign ready = wake_done | stop_delayed[DELAY_STAGES];
+    assign ready = ready_delayed[DELAY_STAGES];
+    assign ldo_en = chain_on | ready;
 
     // wake count write
     // wake_load must stay high for at least four clk cycles, and low for at least

@@ -4,7 +4,7 @@ The sequencer is rtl/amprel_sequencer.sv. `make sequencer` synthesises it with Y
 
 ## Ports
 
-The subcircuit port order is `VDD VSS CLK RST_N EN_RANGE WAKE_LOAD WAKE_CYCLES0 ... WAKE_CYCLES7 LDO_EN STOP_EN READY`.
+The subcircuit port order is `VDD VSS CLK RST_N EN_RANGE WAKE_LOAD WAKE_CYCLES0 ... WAKE_CYCLES7 MASK LDO_EN STOP_EN READY`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -13,9 +13,10 @@ The subcircuit port order is `VDD VSS CLK RST_N EN_RANGE WAKE_LOAD WAKE_CYCLES0 
 | EN_RANGE | input | ranging window, asynchronous to CLK |
 | WAKE_LOAD | input | asynchronous write strobe of the wake count |
 | WAKE_CYCLES[7:0] | input | wake count N, 1 to 255, with 0 taken as 256 |
-| LDO_EN | output | EN_RANGE after two synchroniser flip-flops |
-| READY | output | high from the end of the wake count until a delayed copy of STOP_EN has fallen |
-| STOP_EN | output | READY one clock later, cleared at once by EN_RANGE low |
+| MASK | input | state of the STOP mask latch in amprel_stop |
+| LDO_EN | output | EN_RANGE after two synchroniser flip-flops, held by READY at the end of a window |
+| READY | output | high from the end of the wake count until the mask has closed, both through the delay line |
+| STOP_EN | output | set one clock after the end of the wake count, cleared at once by EN_RANGE low |
 
 ## Clocking
 
@@ -23,9 +24,18 @@ CLK enters one static gate, an o31a opened by EN_RANGE, WAKE_LOAD or the load ho
 
 ## Wake sequence
 
-EN_RANGE rising releases the asynchronous clear of the range flip-flops and opens the range clock. LDO_EN rises on the second clock edge after EN_RANGE, the counter then counts N edges, READY rises on edge N + 2 and STOP_EN on edge N + 3. If EN_RANGE rises while CLK is high, the partial pulse can count as the first edge, and READY then rises one edge earlier. The counter holds once READY is high, so only the clock pins of the twelve range flip-flops toggle for the rest of the window.
+EN_RANGE rising releases the asynchronous clear of the range flip-flops and opens the range clock. LDO_EN rises on the second clock edge after EN_RANGE, the counter then counts N edges, the internal ready flip-flop is set on edge N + 2 and STOP_EN on edge N + 3. READY follows the ready flip-flop through the delay line of five clkdlybuf4s50 cells, about 2 ns. If EN_RANGE rises while CLK is high, the partial pulse can count as the first edge, and READY then rises one edge earlier. The counter holds once the ready flip-flop is set, so only the clock pins of the twelve range flip-flops toggle for the rest of the window.
 
-EN_RANGE low or RST_N low clears LDO_EN, STOP_EN and the count at once. READY is the OR of the internal ready flip-flop and STOP_EN delayed by five clkdlybuf4s50 cells, so it falls after STOP_EN by more than the STOP mask gate and driver delay.
+## End of a window
+
+The clock gate closes with EN_RANGE, so the end of a window is ordered by logic and by amprel_stop alone, never by CLK edges:
+
+1. EN_RANGE low (or RST_N low) clears STOP_EN, the ready flip-flop and the count at once.
+2. The mask latch in amprel_stop takes STOP_EN only while the shaper is idle, so the mask closes at the end of a return in progress, or at once if there is none. A STOP that has begun runs to its natural end. If the shaper stays active, the latch is cleared by force about 20 ns after STOP_EN fell.
+3. READY is the OR of the ready flip-flop and MASK, taken through the delay line, so it falls about 2 ns after the mask has closed. The STOP gate closes with the mask, so STOP is low by then.
+4. LDO_EN is the OR of the second synchroniser flip-flop and READY, so it falls only after READY.
+
+LDO_EN must wait, because a chain powered down with the mask open holds the shaper at its active level. The latch would then never become transparent again, and STOP and READY would stay high through power-down. The OR is placed ahead of the delay line so that READY cannot fall and rise again when a window ends just as the mask opens. A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
 
 ## Wake count write
 
@@ -41,9 +51,16 @@ WAKE_LOAD is synchronised in two flip-flops on the load clock, which are cleared
 
 ## Results
 
-The figures below come from ngspice transients of build/rtl/amprel_sequencer.spice with no wire capacitance. Inputs were driven through sky130_fd_sc_hd__buf_2 cells on a separate bench supply, each output was loaded by one sky130_fd_sc_hd__inv_1, and VDD was measured through a 0 V source. The run wrote 5 through WAKE_LOAD (a 36 ns strobe at an odd phase), raised EN_RANGE at an odd phase, lowered it 150 ns later and then stayed in power-down. Currents are averaged over eight whole CLK cycles.
+The wake testbench of the whole circuit ends its window with a 300 uA return 1.2 ns before the fall of EN_RANGE. Two runs at tt with this version of the sequencer gave the times below, measured from the fall of EN_RANGE to the last fall of each output. The first run simulated amprel_afe from its schematic, the second from the extracted layout, both with the bias, the LDO and the sequencer from their netlists.
 
-| Corner | READY after EN_RANGE | READY fall after STOP_EN | Current after READY | Power-down current |
+| amprel_afe | STOP low | READY low | LDO_EN low | Shortest STOP of the run |
+|---|---|---|---|---|
+| schematic | 7.8 ns | 9.7 ns | 10.0 ns | 2.57 ns |
+| extracted | 8.8 ns | 11.1 ns | 11.4 ns | 2.62 ns |
+
+The figures below come from ngspice transients of build/rtl/amprel_sequencer.spice with no wire capacitance, on the version before the MASK input was added, in which READY fell one delay line after STOP_EN and LDO_EN fell with EN_RANGE. The clocked part is unchanged, and these runs have not been repeated since. Inputs were driven through sky130_fd_sc_hd__buf_2 cells on a separate bench supply, each output was loaded by one sky130_fd_sc_hd__inv_1, and VDD was measured through a 0 V source. The run wrote 5 through WAKE_LOAD (a 36 ns strobe at an odd phase), raised EN_RANGE at an odd phase, lowered it 150 ns later and then stayed in power-down. Currents are averaged over eight whole CLK cycles.
+
+| Corner | READY after EN_RANGE | READY fall after STOP_EN (delay line) | Current after READY | Power-down current |
 |---|---|---|---|---|
 | tt | 7th edge | 1.73 ns | 21.8 uA | 0.05 uA |
 | ss_cold | 7th edge | 2.37 ns | 18.7 uA | below 0.01 uA |
