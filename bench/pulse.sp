@@ -16,10 +16,10 @@ xldo_en vbench ldo_en vbench driver
 xstop_en vbench stop_en vbench driver
 
 * returns: 0.5 ns edges, 2.5 ns at half height
-* 100 ns apart, which is more than the 300 uA tail and the coupling recovery need
-iin 0 apd_source pwl(0 0 60n 0 60.5n 1.5u 62.5n 1.5u 63n 0
-+ 160n 0 160.5n 5u 162.5n 5u 163n 0
-+ 260n 0 260.5n 300u 262.5n 300u 263n 0)
+* 60 ns apart, with the rest level settled before each
+iin 0 apd_source pwl(0 0 40n 0 40.5n 1.5u 42.5n 1.5u 43n 0
++ 100n 0 100.5n 5u 102.5n 5u 103n 0
++ 160n 0 160.5n 300u 162.5n 300u 163n 0)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(stop) i(vreturn) v(xdut.vldo) v(xdut.xafe.g2_sum) v(xdut.xafe.g2_out)
-tran 0.1n 300n
+tran 0.1n 200n
 let vdd = v(vdd)
 let stop = v(stop)
 let iin = i(vreturn)

@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(stop)
-tran 50p 400n
+tran 0.1n 400n
 let vdd = v(vdd)
 let stop = v(stop)
 wrdata ripple.txt vdd stop
