@@ -28,7 +28,10 @@ layout: $(CORE)
 
 $(CORE): layout/amprel_afe.tcl layout/amprel_afe_front.tcl layout/amprel_afe_back.tcl cells/amprel_gain.spice
 	mkdir -p build/layout
-	$(MAGIC) layout/amprel_afe.tcl
+	rm -f $@
+	$(MAGIC) layout/amprel_afe.tcl < /dev/null > build/layout/amprel_afe.log 2>&1
+	test -s $@ || { tail -20 build/layout/amprel_afe.log; exit 1; }
+	grep "^amprel_afe:" build/layout/amprel_afe.log
 
 doc/amprel_afe_layout.png: $(CORE) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(CORE) -rd png=$@
@@ -45,14 +48,14 @@ test: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# crossed corners, outside CI; the logs are kept and a failure is reported after every bench has run
+# crossed corners, never run by CI
 CROSSED := ss_cold_rhigh,ss_hot_rhigh,ff_cold_rlow,ff_hot_rlow,ff_hot_vlow,ss_cold_vhigh,sf_cold,fs_hot
 CROSSED_BENCHES := ac loops pulse mask
 
 crossed: all
 	mkdir -p build/crossed
 	status=0; for bench in $(CROSSED_BENCHES); do \
-	  signoff sim corners/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 4 --out build/crossed/$$bench \
+	  signoff sim corners/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 3 --out build/crossed/$$bench \
 	    > build/crossed/$$bench.log 2>&1 || status=1; cat build/crossed/$$bench.log; done; exit $$status
 
 clean:

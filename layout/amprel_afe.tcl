@@ -13,6 +13,7 @@ cd $root
 # Each region is drawn in a run of its own and read back from its GDS, because
 # resistors two levels down lose their rpm layer when written from memory.
 foreach region $core_regions {
+    file delete -force build/layout/$region.gds
     exec magic -dnull -noconsole -rcfile $rcfile layout/$region.tcl >& build/layout/$region.log
     gds read build/layout/$region.gds
     load $region
