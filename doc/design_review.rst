@@ -93,27 +93,27 @@ The first cut's figures and waveforms were read again, and the changes that foll
      - moderate
      - The mask was a plain gate on STOP_EN. A 5 uA return 1.2 ns before the fall of EN_RANGE gave a STOP pulse of about 0.3 ns at tt (wake testbench of the first cut, 1866.1 to 1866.6 ns), a runt clock for the TDC flip-flops.
      - The mask is a latch in amprel_stop that changes only while the shaper is idle, so a STOP that has begun runs to its end.
-     - Project rows on the shortest STOP pulse of the pulse and wake testbenches (1 ns or more), and the mask testbench.
+     - Project rows pulse_stop_width and wake_stop_width (shortest STOP pulse, 1 ns or more) and mask_runts.
    * - R14
      - moderate
      - The first cut's CI took 138 CPU minutes, about 70 minutes on a CI machine of 2 cores against its limit of 120, before the drawn core, the model, the logic and the planted faults add an estimated 37 to 56.
      - The wake testbench is listed first, the pulse deck is shorter, the wake testbench ends its power-down average a set number of cycles after VLDO has gone, and each fault is aimed at a row of a short testbench.
-     - The CPU table in the README, and the user time of each CI run.
+     - The CPU table in the README. The make test run of the drawn core took 114 CPU minutes of user time.
    * - R15
      - serious
      - With the latch of R13, a 300 uA return in progress at the fall of EN_RANGE holds the mask open. LDO_EN fell with STOP_EN, so the powered-down chain held the shaper at its active level, the latch never became transparent again, and STOP and READY stayed high through power-down.
      - The end of a window is ordered. STOP_EN falls at once, the mask closes when the shaper is idle or by force about 20 ns later, READY falls after the mask has closed and STOP is low, and LDO_EN falls after READY.
-     - The wake testbench places a 300 uA return 1.2 ns before the fall of EN_RANGE and prints the times from that fall to STOP low and to READY low, each with a project row.
+     - The wake testbench places a 300 uA return 1.2 ns before the fall of EN_RANGE. Rows stop_masked, wake_stop_low, wake_ready_low and wake_ready_after_stop.
    * - R16
      - serious
      - The mask latch had no reset. At power-on the shaper sits at its active level, so a latch that powers up set gives a STOP with the chain unpowered.
      - The latch is cleared asynchronously by RST_N low and by LDO_EN low.
-     - The mask testbench starts once with the latch forced open and counts STOP high after the clear.
+     - Row mask_stop_after_clear. The mask testbench starts with MASK and STOP forced high and RST_N low. Only ports are forced, because the latch node is named otherwise in the extracted core, so the latch is not held opaque at that start.
    * - R17
      - moderate
      - With a latch delay of about 0.4 ns at ss_cold, STOP_EN falling while the latch is transparent and a return 0.15 ns later still gave a STOP of about 0.2 ns.
      - The STOP gate takes a copy of the shifted shaper output delayed by about 0.5 ns, and the latch is transparent only while both copies are idle. The remaining metastability window goes into the datasheet.
-     - The mask testbench sweeps 5 uA and 300 uA returns across each STOP_EN edge and counts STOP pulses shorter than 1 ns.
+     - Row mask_runts. The mask testbench places 24 returns of 5 uA and 300 uA across the edges of STOP_EN at offsets that span the change from taken to masked at every corner.
    * - R18
      - moderate
      - A model of the chain without the mask, LDO_EN and STOP_EN gives a STOP while READY is low in the sequencer testbench, so correct logic fails and an early READY or the fault of R15 cannot show.
