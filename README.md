@@ -85,7 +85,7 @@ The model, the sequencer's own testbench and reset test, the sequencer's placeme
 
 ## CPU time
 
-The times below are the wall time of each run in the same `make test` run, on one thread each, with up to eight runs side by side and the crossed-corner sweep running beside it for its first six minutes. That run took 114 CPU minutes of user time and 26 minutes of wall time. A CI machine of 2 cores needs about an hour.
+The times below are the wall time of each run in the same `make test` run, on one thread each, with up to eight runs side by side and the crossed-corner sweep running beside it for its first six minutes. That run took 114 CPU minutes of user time and 26 minutes of wall time. The CI run on a clean clone of commit 6a546e1 gave the same figures in 118 CPU minutes of user time and 25 minutes of wall time on the same machine. A CI machine of 2 cores needs about an hour.
 
 | Testbench | Runs | Time a run | Total |
 |---|---|---|---|
