@@ -112,6 +112,24 @@ proc segments {name l nx x y links} {
     list [expr {$x - $r_out}] [expr {$x + $r_out}] $half
 }
 
+# mim with its top plate brought down to a met3 island at y_island, by default
+# 1.3 um below the bottom plate so the island also clears the MIM by 1.5 um;
+# returns the cell's box and the island's centre
+proc mim {name size x y {y_island {}}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    if {$y_island eq ""} { set y_island [expr {$y1 - 1.3 - 0.19}] }
+    set xt [expr {$x1 + 0.2 + $size / 2.0}]
+    rect m4 [expr {$xt - 0.5}] [expr {$y_island - 0.19}] [expr {$xt + 0.5}] [expr {$y1 + 1.0}]
+    rect m3 [expr {$xt - 0.19}] [expr {$y_island - 0.19}] [expr {$xt + 0.9}] [expr {$y_island + 0.19}]
+    via via3 $xt $y_island
+    via via2 [expr {$xt + 0.7}] $y_island
+    list $x1 $y1 $x2 $y2 $xt $y_island
+}
+
 # floorplan
 
 set pitch 1.6
@@ -219,20 +237,7 @@ rect m2 [expr {$row_l + 1.0}] [expr {$bus_sh - 0.14}] [expr {$x_jog + 0.16}] [ex
 # cancelling capacitor, top plate on G2_IN
 
 set y_cap [g [expr {$bus_sum - 1.8 - $cx_w - 0.4}]]
-box ${cap_x}um ${y_cap}um ${cap_x}um ${y_cap}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcx w $cx_w l $cx_w
-select cell xcx
-lassign [box values] c1 d1 c2 d2
-select clear
-
-# the top plate drops to an island below the bottom plate, kept 1.3 um from
-# it so the island also clears the MIM by 1.5 um
-set xt [expr {$c1 + 0.2 + $cx_w / 2.0}]
-set y_top [expr {$d1 - 1.3 - 0.19}]
-rect m4 [expr {$xt - 0.5}] [expr {$y_top - 0.19}] [expr {$xt + 0.5}] [expr {$d1 + 1.0}]
-rect m3 [expr {$xt - 0.19}] [expr {$y_top - 0.19}] [expr {$xt + 0.9}] [expr {$y_top + 0.19}]
-via via3 $xt $y_top
-via via2 [expr {$xt + 0.7}] $y_top
+lassign [mim xcx $cx_w $cap_x $y_cap] c1 d1 c2 d2 xt y_top
 rect m2 [expr {$xt + 0.54}] $y_top [expr {$xt + 0.86}] $y_in
 
 # bottom plate up to the g2_sum bus
@@ -434,16 +439,7 @@ via via1 $x_jog $bus_sh
 # the plates, bottom plate to the ring
 set cap_y [g $y_cap]
 set cap_x0 [g [expr {$xs + 0.91}]]
-box ${cap_x0}um ${cap_y}um ${cap_x0}um ${cap_y}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w $filter_c l $filter_c
-select cell xcf
-lassign [box values] c1 d1 c2 d2
-select clear
-set xt [expr {$c1 + 0.2 + $filter_c / 2.0}]
-rect m4 [expr {$xt - 0.5}] [expr {$y_clear - 0.19}] [expr {$xt + 0.5}] [expr {$d1 + 1.0}]
-rect m3 [expr {$xt - 0.19}] [expr {$y_clear - 0.19}] [expr {$xt + 0.9}] [expr {$y_clear + 0.19}]
-via via3 $xt $y_clear
-via via2 [expr {$xt + 0.7}] $y_clear
+lassign [mim xcf $filter_c $cap_x0 $cap_y $y_clear] c1 d1 c2 d2
 via via2 [expr {$c2 - 1.0}] [expr {$d2 - 0.6}]
 via via1 [expr {$c2 - 1.0}] [expr {$d2 - 0.6}]
 rect m1 [expr {$c2 - 1.15}] [expr {$d2 - 0.6}] [expr {$c2 - 0.85}] [expr {$ys2 - 0.2}]
