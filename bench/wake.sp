@@ -4,7 +4,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * timing (s)
-* EN_RANGE rises while CLK is low, so READY comes on the 202nd edge of the gated clock
+* EN_RANGE rises while CLK is low, so STOP_EN and then READY come on the 202nd edge of the gated clock
 .param period=8n
 .param enable=133.7n
 .param ready={enable + 201.5*period}

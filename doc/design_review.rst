@@ -119,3 +119,8 @@ The first cut's figures and waveforms were read again, and the changes that foll
      - A model of the chain without the mask, LDO_EN and STOP_EN gives a STOP while READY is low in the sequencer testbench, so correct logic fails and an early READY or the fault of R15 cannot show.
      - The model takes LDO_EN and STOP_EN, holds its output at the active level while LDO_EN is low, models the mask as a continuous latch and returns the closed mask.
      - Not built yet. The model and the sequencer testbench are listed in signoff/pending.
+   * - R19
+     - moderate
+     - READY followed the ready flip-flop, so a count shorter than the chain's start-up raised READY before the chain could answer. With a count of 1, READY rose a delay line after the third clock edge after EN_RANGE, about 700 ns before the chain had settled at tt. A return in that time could be lost while READY was high, because the mask opens only while the shaper is idle.
+     - READY is the mask that amprel_stop returns, rising with it through one OR gate and falling a delay line after it. The mask opens only once STOP_EN is high and the shaper is idle, so READY comes at the count or when the chain has settled, whichever is later, and READY is high whenever STOP can be.
+     - The sequencer testbench writes counts of 1 and 37 and checks that READY never rises before the chain has settled and that no STOP comes while READY is low. Row wake_count checks READY at the default count.

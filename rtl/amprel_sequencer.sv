@@ -56,28 +56,29 @@ module amprel_sequencer (
             range_sync  <= '0;
             cycle_count <= '0;
             wake_done   <= 1'b0;
-            stop_en     <= 1'b0;
         end else begin
             range_sync <= {range_sync[0], 1'b1};
             if (chain_on && !wake_done) begin
                 cycle_count <= next_count;
                 wake_done   <= next_count == wake_count;
             end
-            stop_en <= wake_done;
         end
     end
 
     assign chain_on = range_sync[1];
+    assign stop_en = wake_done;
 
     // end of a window
     // Nothing below may wait for clk, because the clock gate closes with EN_RANGE.
-    // READY is held by the mask that amprel_stop returns, and the OR sits ahead of
-    // the delay line so that READY cannot fall and rise again when a window ends
-    // just as the mask opens. LDO_EN is held by READY, because a chain powered down
-    // first holds the shaper active and the mask would never close.
+    // READY is the mask that amprel_stop returns. The mask opens only once STOP_EN
+    // is high and the shaper is idle, so READY waits for a chain that is still
+    // settling when the count is short. READY rises with the mask and falls a
+    // delay line after it, so it is high whenever STOP can be.
+    // LDO_EN is held by READY, because a chain powered down first holds the shaper
+    // active and the mask would never close.
     // clkdlybuf4s50 is used because the 0.5 um PMOS of dlygate4sd3 has a model
     // bin with negative Dsub and Pclm at ss, which stops ngspice.
-    assign ready_delayed[0] = wake_done | mask;
+    assign ready_delayed[0] = mask;
 
     for (genvar stage = 0; stage < DELAY_STAGES; stage++) begin : ready_delay
         (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay (
@@ -85,7 +86,7 @@ module amprel_sequencer (
         );
     end
 
-    assign ready = ready_delayed[DELAY_STAGES];
+    assign ready = mask | ready_delayed[DELAY_STAGES];
     assign ldo_en = chain_on | ready;
 
     // wake count write

@@ -1,0 +1,83 @@
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "bench" / "sequencer.py"
+
+specification = importlib.util.spec_from_file_location("sequencer_bench", SCRIPT)
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+
+def stimulus(seed=bench.SEED):
+    built = bench.Stimulus(seed)
+    bench.scenario(built)
+    return built
+
+
+def level_at(built, name, when):
+    changes = [level for time, level in sorted(built.changes[name]) if time < when]
+    return changes[-1] if changes else built.initial[name]
+
+
+def high_stretches(built, name):
+    level = built.initial[name]
+    stretches = []
+    start = 0.0 if level else None
+    for time, new in sorted(built.changes[name]):
+        if new and not level:
+            start = time
+        elif level and not new:
+            stretches.append((start, time))
+        level = new
+    return stretches
+
+
+def test_fixed_seed_gives_the_same_deck_and_another_seed_another():
+    first = bench.deck(stimulus(), "sequencer.vvp", "amprel.osdi")
+    assert first == bench.deck(stimulus(), "sequencer.vvp", "amprel.osdi")
+    assert first != bench.deck(stimulus(bench.SEED + 1), "sequencer.vvp", "amprel.osdi")
+    assert first.startswith("* ") and "${" not in first
+
+
+def test_scenario_keeps_the_write_rules_and_covers_every_count():
+    built = stimulus()
+    windows = high_stretches(built, "en_range")[1:]
+    strobes = high_stretches(built, "wake_load")[1:]
+    for start, end in strobes:
+        assert not any(start < window_end and window_start < end for window_start, window_end in windows)
+        following = [window_start for window_start, _ in windows if window_start > end]
+        assert not following or following[0] - end > bench.PERIOD
+    widths = [end - start for start, end in strobes]
+    assert min(widths) < 3 * bench.PERIOD and max(widths) >= 4 * bench.PERIOD
+    assert len(windows) >= 30 and len(high_stretches(built, "rst_n")) >= 5
+
+    codes = {sum(level_at(built, f"wake_cycles{bit}", start) << bit for bit in range(8)) for start, _ in strobes}
+    assert {1, 37, 200, 255, 0} <= codes
+    assert {amplitude for _, amplitude in built.returns} == {1.5e-6, 5e-6, 300e-6}
+
+
+def test_returns_are_apart_and_two_close_returns_are_refused():
+    built = stimulus()
+    times = sorted(time for time, _ in built.returns)
+    assert min(later - earlier for earlier, later in zip(times, times[1:])) >= 30e-9
+    built.returns.append((times[5] + 10e-9, 5e-6))
+    with pytest.raises(ValueError):
+        bench.deck(built, "sequencer.vvp", "amprel.osdi")
+
+
+@pytest.mark.parametrize("argument", ["--rtl", "--model"])
+def test_broken_or_missing_source_fails_the_script(tmp_path, argument):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken(\n")
+    source = broken if argument == "--rtl" else tmp_path / "missing.va"
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT), argument, str(source)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "failures" not in result.stdout

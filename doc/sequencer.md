@@ -15,8 +15,8 @@ The subcircuit port order is `VDD VSS CLK RST_N EN_RANGE WAKE_LOAD WAKE_CYCLES0 
 | WAKE_CYCLES[7:0] | input | wake count N, 1 to 255, with 0 taken as 256 |
 | MASK | input | state of the STOP mask latch in amprel_stop |
 | LDO_EN | output | EN_RANGE after two synchroniser flip-flops, held by READY at the end of a window |
-| READY | output | high from the end of the wake count until the mask has closed, both through the delay line |
-| STOP_EN | output | set one clock after the end of the wake count, cleared at once by EN_RANGE low |
+| READY | output | the STOP mask, rising with it and falling one delay line after it |
+| STOP_EN | output | set at the end of the wake count, cleared at once by EN_RANGE low |
 
 ## Clocking
 
@@ -24,18 +24,18 @@ CLK enters one static gate, an o31a opened by EN_RANGE, WAKE_LOAD or the load ho
 
 ## Wake sequence
 
-EN_RANGE rising releases the asynchronous clear of the range flip-flops and opens the range clock. LDO_EN rises on the second clock edge after EN_RANGE, the counter then counts N edges, the internal ready flip-flop is set on edge N + 2 and STOP_EN on edge N + 3. READY follows the ready flip-flop through the delay line of five clkdlybuf4s50 cells, about 2 ns. If EN_RANGE rises while CLK is high, the partial pulse can count as the first edge, and READY then rises one edge earlier. The counter holds once the ready flip-flop is set, so only the clock pins of the twelve range flip-flops toggle for the rest of the window.
+EN_RANGE rising releases the asynchronous clear of the range flip-flops and opens the range clock. LDO_EN rises on the second clock edge after EN_RANGE, the counter then counts N edges, STOP_EN is set on edge N + 2. The mask latch in amprel_stop takes STOP_EN once the shaper is idle, and READY rises with the mask through one OR gate. The shaper of a chain that has just been powered up starts at its active level, so with a count shorter than the chain's start-up READY comes when the shaper first becomes idle rather than at the count. If EN_RANGE rises while CLK is high, the partial pulse can count as the first edge, and READY then rises one edge earlier. The counter holds once STOP_EN is set, so only the clock pins of the twelve range flip-flops toggle for the rest of the window.
 
 ## End of a window
 
 The clock gate closes with EN_RANGE, so the end of a window is ordered by logic and by amprel_stop alone, never by CLK edges:
 
-1. EN_RANGE low (or RST_N low) clears STOP_EN, the ready flip-flop and the count at once.
+1. EN_RANGE low (or RST_N low) clears STOP_EN and the count at once.
 2. The mask latch in amprel_stop takes STOP_EN only while the shaper is idle, so the mask closes at the end of a return in progress, or at once if there is none. A STOP that has begun runs to its natural end. If the shaper stays active, the latch is cleared by force about 20 ns after STOP_EN fell.
-3. READY is the OR of the ready flip-flop and MASK, taken through the delay line, so it falls about 2 ns after the mask has closed. The STOP gate closes with the mask, so STOP is low by then.
+3. READY is the OR of MASK and MASK taken through the delay line of five clkdlybuf4s50 cells, so it falls about 2 ns after the mask has closed. The STOP gate closes with the mask, so STOP is low by then.
 4. LDO_EN is the OR of the second synchroniser flip-flop and READY, so it falls only after READY.
 
-LDO_EN must wait, because a chain powered down with the mask open holds the shaper at its active level. The latch would then never become transparent again, and STOP and READY would stay high through power-down. The OR is placed ahead of the delay line so that READY cannot fall and rise again when a window ends just as the mask opens. A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
+LDO_EN must wait, because a chain powered down with the mask open holds the shaper at its active level. The latch would then never become transparent again, and STOP and READY would stay high through power-down. READY rises with the mask and falls a delay line after it, so READY is high whenever STOP can be. A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
 
 ## Wake count write
 
