@@ -4,21 +4,30 @@ YOSYS ?= yosys
 
 export PDK_ROOT
 
-RTL_BUILD := build/rtl
-SEQUENCER := $(RTL_BUILD)/amprel_sequencer
+FLOW_BUILD := build/flow
+ROUTED := $(FLOW_BUILD)/amprel_sequencer
 
-.PHONY: all sequencer layout test wake crossed clean
+.PHONY: all flow layout model model-sweep test wake crossed clean
 
-all: sequencer layout
+all: flow layout model
 
-sequencer: $(SEQUENCER).v $(SEQUENCER).json $(SEQUENCER).spice
+# placed and routed sequencer, with the tap and fill cells of its layout
+CELL_BLACKBOXES := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v
+SEQUENCER_PORTS := CLK RST_N EN_RANGE WAKE_LOAD $(foreach bit,0 1 2 3 4 5 6 7,WAKE_CYCLES$(bit)) MASK LDO_EN STOP_EN READY
 
-$(SEQUENCER).v $(SEQUENCER).json &: rtl/amprel_sequencer.sv synth/amprel_sequencer.tcl
-	mkdir -p $(RTL_BUILD)
-	TMPDIR=/tmp $(YOSYS) -q -l $(SEQUENCER).log -c synth/amprel_sequencer.tcl
+flow: $(ROUTED).spice
 
-$(SEQUENCER).spice: $(SEQUENCER).json synth/spice_netlist.py
-	$(PYTHON) synth/spice_netlist.py $< $@
+$(ROUTED).v: rtl/amprel_sequencer.sv flow/config.mk flow/constraint.sdc flow/flow.sh
+	mkdir -p $(FLOW_BUILD)
+	flow/flow.sh $(FLOW_BUILD) > $(FLOW_BUILD)/figures.txt
+	cat $(FLOW_BUILD)/figures.txt
+
+$(ROUTED).json: $(ROUTED).v
+	TMPDIR=/tmp $(YOSYS) -q -p "read_verilog -lib $(CELL_BLACKBOXES); read_verilog $<; \
+	  hierarchy -check -top amprel_sequencer; select amprel_sequencer; write_json -selected $@"
+
+$(ROUTED).spice: $(ROUTED).json synth/spice_netlist.py
+	$(PYTHON) synth/spice_netlist.py --ports "$(SEQUENCER_PORTS)" $< $@
 
 # core layout, drawn by its script from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -36,8 +45,53 @@ $(CORE): layout/amprel_afe.tcl layout/amprel_afe_front.tcl layout/amprel_afe_bac
 doc/amprel_afe_layout.png: $(CORE) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$(CORE) -rd png=$@
 
+# verilog-a model of the receive chain
+OPENVAF ?= openvaf
+MODEL := build/model/amprel.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/amprel.va
+	mkdir -p build/model
+	$(OPENVAF) model/amprel.va -o $@
+
+# model stop delay against return amplitude at every corner, never run by CI
+MODEL_RUNS := build/model/runs
+
+model-sweep: model layout
+	signoff sim signoff/amprel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(MODEL_RUNS)
+	mkdir -p doc/data
+	$(PYTHON) -m bench.model_sweep parameters $(MODEL_RUNS) doc/data/model_parameters.csv
+	$(PYTHON) -m bench.model_sweep sweep doc/data/model_parameters.csv $(MODEL_RUNS) doc/data/model_sweep.csv
+
+# sequencer logic in Icarus: the reset test, and the testbench around the chain model
+# UNIT_DELAY reaches only the kit's flip-flop primitives, which the RTL does not instantiate.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+RESET_DIR ?= build/reset
+
+.PHONY: reset sequencer-bench
+
+reset:
+	mkdir -p $(RESET_DIR)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s amprel_sequencer_reset_tb -o $(RESET_DIR)/reset.vvp \
+	  rtl/tb/amprel_sequencer_reset_tb.sv rtl/amprel_sequencer.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(RESET_DIR)/reset.vvp
+
+sequencer-bench:
+	$(PYTHON) bench/sequencer.py
+
+# metastability of the STOP mask latch on the extracted core, never run by CI
+METASTABILITY_CORNERS ?= tt,ss_cold,ff_hot
+METASTABILITY_OUT ?= build/metastability
+
+.PHONY: metastability
+
+metastability: layout
+	$(PYTHON) bench/metastability.py --corners $(METASTABILITY_CORNERS) --out $(METASTABILITY_OUT) \
+	  --csv doc/data/metastability.csv
+
 # whole circuit at tt, the main job
-wake: sequencer
+wake: flow
 	signoff sim signoff/amprel.toml wake --corner tt --samples 0
 
 # unit tests, then every sign-off configuration; pending items are printed either way
@@ -59,4 +113,4 @@ crossed: all
 	    > build/crossed/$$bench.log 2>&1 || status=1; cat build/crossed/$$bench.log; done; exit $$status
 
 clean:
-	rm -rf $(RTL_BUILD) build/layout
+	rm -rf $(FLOW_BUILD) build/layout

@@ -1,5 +1,5 @@
 .include amprel_rx.spice
-.include ../build/rtl/amprel_sequencer.spice
+.include ../build/flow/amprel_sequencer.spice
 
 .subckt amprel IN IBIAS VDD VSS CLK RST_N EN_RANGE WAKE_LOAD
 + WAKE_CYCLES0 WAKE_CYCLES1 WAKE_CYCLES2 WAKE_CYCLES3 WAKE_CYCLES4 WAKE_CYCLES5 WAKE_CYCLES6 WAKE_CYCLES7

@@ -51,6 +51,14 @@ def port_nets(module):
     return names, order
 
 
+def reorder(order, wanted):
+    if sorted(order) != sorted(wanted):
+        missing = sorted(set(wanted) - set(order))
+        extra = sorted(set(order) - set(wanted))
+        sys.exit(f"ports differ from the given order: missing {missing}, not expected {extra}")
+    return list(wanted)
+
+
 def net_names(module, names):
     taken = {name.lower() for name in names.values()}
     # named nets first, so every internal net keeps its RTL name where it has one
@@ -106,6 +114,7 @@ def main():
     parser.add_argument("json", help="netlist written by write_json")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="amprel_sequencer")
+    parser.add_argument("--ports", help="subcircuit port order after VDD and VSS, separated by spaces")
     parser.add_argument(
         "--kit",
         default=os.path.join(
@@ -121,6 +130,8 @@ def main():
     orders = read_pin_orders(arguments.kit)
 
     names, order = port_nets(module)
+    if arguments.ports is not None:
+        order = reorder(order, arguments.ports.split())
     names = net_names(module, names)
     body = instances(module, names, orders)
 

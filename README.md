@@ -131,7 +131,7 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 | cells/ | one SPICE subcircuit a block: amprel_bias, amprel_ldo, amprel_rgc, amprel_gain, amprel_shaper, amprel_stop, amprel_afe (bump node to STOP), amprel_rx and the top level amprel |
 | layout/ | the Magic scripts that draw amprel_afe, and the snapshot script for its picture |
 | rtl/ | the sequencer in SystemVerilog |
-| synth/ | the Yosys script and the writer of the sequencer's SPICE netlist (built into build/rtl, never committed) |
+| synth/ | the writer of the sequencer's SPICE netlist from the routed netlist (built into build/flow, never committed) |
 | bench/ | ngspice testbenches ac, pulse, wake, mask, loops and ripple, with the detector, TDC and driver fixtures |
 | meas/ | the measurements that turn each testbench's waveforms into figures |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |

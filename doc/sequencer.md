@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer is rtl/amprel_sequencer.sv. `make sequencer` synthesises it with Yosys to sky130_fd_sc_hd cells against the typical Liberty file and writes build/rtl/amprel_sequencer.v (gate netlist), build/rtl/amprel_sequencer.json and build/rtl/amprel_sequencer.spice. The SPICE file is one subcircuit written by synth/spice_netlist.py, with every cell taken from the kit's SPICE library and VPB and VNB tied to VDD and VSS.
+The sequencer is rtl/amprel_sequencer.sv. `make flow` takes it through the stock OpenROAD flow on sky130hd (doc/flow.md) and writes the routed netlist as one SPICE subcircuit, build/flow/amprel_sequencer.spice, with synth/spice_netlist.py. Every cell comes from the kit's SPICE library with VPB and VNB tied to VDD and VSS, and the tap and fill cells of the layout are kept. The whole-circuit testbenches simulate this netlist.
 
 ## Ports
 
