@@ -281,11 +281,7 @@ def main():
         print(f"sequencer: {error}", file=sys.stderr)
         sys.exit(1)
 
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            waves.report(name, value)
+    waves.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -59,6 +59,15 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def print_figures(figures):
+    """Print counts as integers and every other figure through report."""
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            report(name, value)
+
+
 def post(measure, *filenames):
     """Read the tables from the run folder, measure them and print every figure; exit 1 on any fault."""
     import os
@@ -70,8 +79,4 @@ def post(measure, *filenames):
     except (WaveError, ValueError) as error:
         print(f"{' '.join(filenames)}: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            report(name, value)
+    print_figures(figures)
