@@ -4,10 +4,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * timing (s)
-* EN_RANGE rises while CLK is low, so STOP_EN and then READY come on the 202nd edge of the gated clock
+* EN_RANGE rises while CLK is low, so STOP_EN comes on the 202nd edge of the gated clock and READY a few ns later
 .param period=8n
 .param enable=133.7n
-.param ready={enable + 201.5*period}
+.param ready={enable + 202*period}
 .param first_return={ready + 50n}
 .param disable={first_return + 70n}
 .param last_return={disable - 1.2n}

@@ -77,8 +77,8 @@ def measure(table):
         raise waves.WaveError(f"STOP or READY: {error}") from error
     figures["ready_after_stop_ns"] = figures["ready_low_ns"] - figures["stop_low_ns"]
 
-    # active current over whole cycles between STOP_EN and the return
-    begin = clock[clock > ready + 1.5 * period]
+    # active current over whole cycles between READY and the return
+    begin = clock[clock > ready + 0.5 * period]
     if len(begin) == 0 or begin[0] + ACTIVE_CYCLES * period > pulse:
         raise waves.WaveError("no room for the active-current window before the return")
     figures["i_active_ma"] = cycles.mean_over_cycles(time, signal["ivdd"], begin[0], period, ACTIVE_CYCLES) * 1e3
