@@ -1,9 +1,14 @@
 #!/usr/bin/env bash
-# usage: flow/flow.sh WORK
+# usage: flow/flow.sh WORK, or flow/flow.sh --routed DONE WORK to check the routed run in DONE again
 set -euo pipefail
 
+routed=
+if [ $# -eq 3 ] && [ "$1" = "--routed" ]; then
+    routed=$2
+    shift 2
+fi
 if [ $# -ne 1 ]; then
-    echo "usage: $0 WORK" >&2
+    echo "usage: $0 [--routed DONE] WORK" >&2
     exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
@@ -15,9 +20,17 @@ work=$(cd "$1" && pwd)
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 design=sky130hd/amprel_sequencer/base
 
-# whole flow
+# whole flow, or a copy of one already run by make flow
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-if ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
+if [ -n "$routed" ]; then
+    for folder in logs objects reports results; do
+        if [ ! -d "$routed/$folder/$design" ]; then
+            echo "error: $routed holds no routed run of the flow" >&2
+            exit 1
+        fi
+        cp -rp "$routed/$folder" "$work/$folder"
+    done
+elif ! "${orfs[@]}" > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "error: the flow failed, see $work/flow.log" >&2
     exit 1
