@@ -90,6 +90,16 @@ metastability: layout
 	$(PYTHON) bench/metastability.py --corners $(METASTABILITY_CORNERS) --out $(METASTABILITY_OUT) \
 	  --csv doc/data/metastability.csv
 
+# datasheet plots from a make test run and the recorded model sweep, never run by CI
+PLOTS_RUN ?= build/signoff/amprel/spec
+
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots/ac_curves.py $(PLOTS_RUN)/ac doc/datasheet_ac.png
+	$(PYTHON) doc/plots/wake_sequence.py $(PLOTS_RUN)/wake/tt/wake.txt doc/datasheet_wake.png
+	$(PYTHON) doc/plots/stop_delay.py doc/data/model_sweep.csv doc/datasheet_stop_delay.png
+
 # whole circuit at tt, the main job
 wake: flow
 	signoff sim signoff/amprel.toml wake --corner tt --samples 0

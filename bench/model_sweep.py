@@ -11,7 +11,7 @@ from bench import model as bench
 from meas import edges, model, waves
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-TRANSISTOR_UA = (1.5, 5.0, 30.0, 300.0, 1000.0)
+TRANSISTOR_UA = (1.5, 2.6, 2.7, 5.0, 30.0, 300.0, 1000.0)
 SWEEP_UA = np.union1d(np.round(np.geomspace(1.5, 1000, 20), 3), TRANSISTOR_UA)
 SPACING_S = 300e-9
 

@@ -65,8 +65,8 @@ The plan was reviewed before circuit work by reading it against the specificatio
    * - R11
      - moderate
      - The power-down current is measured on the netlist from synthesis, where CLK drives only static gate inputs. The sequencer that ships comes from the placement and routing flow, whose clock-tree step can buffer CLK ahead of the two static gates. Such a buffer toggles at 125 MHz in power-down and, at about 2 uA for one kit clock pin at ff_hot, breaks the 2 uA limit while every flow row passes.
-     - Not built yet. The flow must place no buffer between the CLK pin and its static gates, and the wake testbench must then take the sequencer from the routed netlist.
-     - Listed in signoff/pending under the flow.
+     - The flow keeps the CLK net and the clock gate untouched and buffers no port, so the clock-tree tool builds its trees only behind the gates. The wake testbench takes the sequencer from the routed netlist.
+     - Project row flow_clock_pin (cells between the CLK pin and the clock gate, 0), and row powerdown_current on the routed netlist.
    * - R12
      - moderate
      - WAKE_LOAD stops its own clock. A short strobe passes too few edges through the gate to write, and after a long strobe the load synchroniser keeps its ones when the clock stops, so a second write starts from stale state. A wake testbench that writes 200 over the reset value of 200 cannot see a lost write.
@@ -98,7 +98,7 @@ The first cut's figures and waveforms were read again, and the changes that foll
      - moderate
      - The first cut's CI took 138 CPU minutes, about 70 minutes on a CI machine of 2 cores against its limit of 120, before the drawn core, the model, the logic and the planted faults add an estimated 37 to 56.
      - The wake testbench is listed first, the pulse deck is shorter, the wake testbench ends its power-down average a set number of cycles after VLDO has gone, and each fault is aimed at a row of a short testbench.
-     - The CPU table in the README. The make test run of the drawn core took 114 CPU minutes of user time.
+     - The CPU table in the README. The make test run of the drawn core took 114 CPU minutes of user time, and the CI run with the model, the logic and all four faults 139 CPU minutes at commit 2d675d6. The flow runs once, in the build, and its testbench times that routed run again.
    * - R15
      - serious
      - With the latch of R13, a 300 uA return in progress at the fall of EN_RANGE holds the mask open. LDO_EN fell with STOP_EN, so the powered-down chain held the shaper at its active level, the latch never became transparent again, and STOP and READY stayed high through power-down.
@@ -113,14 +113,14 @@ The first cut's figures and waveforms were read again, and the changes that foll
      - moderate
      - With a latch delay of about 0.4 ns at ss_cold, STOP_EN falling while the latch is transparent and a return 0.15 ns later still gave a STOP of about 0.2 ns.
      - The STOP gate takes a copy of the shifted shaper output delayed by about 0.5 ns, and the latch is transparent only while both copies are idle. The remaining metastability window goes into the datasheet.
-     - Row mask_runts. The mask testbench places 24 returns of 5 uA and 300 uA across the edges of STOP_EN at offsets that span the change from taken to masked at every corner.
+     - Row mask_runts. The mask testbench places 24 returns of 5 uA and 300 uA across the edges of STOP_EN at offsets that span the change from taken to masked at every corner. The metastability sweep outside CI (`make metastability`) records the window that remains: at the rise of STOP_EN at ss_cold, returns within about 0.02 ps of the decision point gave STOP pulses of 0.84 to 0.98 ns. The datasheet gives the window.
    * - R18
      - moderate
      - A model of the chain without the mask, LDO_EN and STOP_EN gives a STOP while READY is low in the sequencer testbench, so correct logic fails and an early READY or the fault of R15 cannot show.
      - The model takes LDO_EN and STOP_EN, holds its output at the active level while LDO_EN is low, models the mask as a continuous latch and returns the closed mask.
-     - Not built yet. The model and the sequencer testbench are listed in signoff/pending.
+     - Row sequencer_bench. The sequencer testbench runs the RTL around the model, places returns at both ends of windows, cuts windows short and resets during them, and counts every STOP while READY is low.
    * - R19
      - moderate
-     - READY followed the ready flip-flop, so a count shorter than the chain's start-up raised READY before the chain could answer. With a count of 1, READY rose a delay line after the third clock edge after EN_RANGE, about 700 ns before the chain had settled at tt. A return in that time could be lost while READY was high, because the mask opens only while the shaper is idle.
-     - READY is the mask that amprel_stop returns, rising with it through one OR gate and falling a delay line after it. The mask opens only once STOP_EN is high and the shaper is idle, so READY comes at the count or when the chain has settled, whichever is later, and READY is high whenever STOP can be.
-     - The sequencer testbench writes counts of 1 and 37 and checks that READY never rises before the chain has settled and that no STOP comes while READY is low. Row wake_count checks READY at the default count.
+     - READY followed the ready flip-flop, so a count shorter than the chain's start-up raised READY before the chain could answer. With a count of 1, READY rose a delay line after the third clock edge after EN_RANGE, about 700 ns before the chain had settled at tt. A return in that time could be lost while READY was high, because the mask opens only while the shaper is idle. A short count stays unsafe on the transistors: the shaper input of a chain that has just been powered up crossed the trip point twice within 200 ns of LDO_EN (wake testbench at tt), so a mask opened between the crossings passes a false STOP.
+     - READY is the mask that amprel_stop returns, rising with it through one OR gate and falling a delay line after it, so READY is high whenever STOP can be. STOP_EN is set at the end of the count itself, one clock earlier than before, so READY keeps its latency. The datasheet asks for a count of 100 or more at 125 MHz, which covers the start-up at every corner.
+     - The sequencer testbench writes counts of 1 and 37 around the model, which holds its comparator active until it has settled, and checks that READY never rises before that and that no STOP comes while READY is low. Row wake_count checks READY at the default count on the transistors.

@@ -27,11 +27,11 @@ The input stage is a regulated cascode (RGC), whose booster loop holds the input
 | RST_N | input | 1.8 V CMOS | asynchronous reset, active low, presets the wake count to 200 |
 | EN_RANGE | input | 1.8 V CMOS | high for a ranging window, asynchronous to CLK |
 | WAKE_LOAD | input | 1.8 V CMOS | asynchronous write strobe of the wake count, high for 4 CLK cycles or more while EN_RANGE is low |
-| WAKE_CYCLES[7:0] | input | 1.8 V CMOS | wake count of 1 to 255 cycles (0 is taken as 256), stable while WAKE_LOAD is high |
+| WAKE_CYCLES[7:0] | input | 1.8 V CMOS | wake count of 1 to 255 cycles (0 is taken as 256), stable while WAKE_LOAD is high, 100 or more at 125 MHz |
 | STOP | output | 1.8 V CMOS | rises once for each detected return |
-| READY | output | 1.8 V CMOS | high while the chain is settled and STOP is live |
+| READY | output | 1.8 V CMOS | high while the STOP mask is open, so STOP is live |
 
-READY rises about 2 ns after the (N + 2)th CLK edge after EN_RANGE rises, for a wake count N, and STOP_EN on the next edge. STOP_EN opens a mask latch in amprel_stop that changes only while the shaper is idle, so a STOP pulse that has begun always runs to its end and none starts part way through a return. At the end of a window STOP_EN falls at once, the mask closes when a return in progress has ended (or by force about 20 ns later), READY falls about 2 ns after the mask has closed, and the LDO turns off after READY. The sequencer is described in doc/sequencer.md.
+For a wake count N, the internal STOP_EN rises on the (N + 2)th CLK edge after EN_RANGE rises. STOP_EN opens a mask latch in amprel_stop that changes only while the shaper is idle, so a STOP pulse that has begun always runs to its end and none starts part way through a return. READY rises with the mask, a few nanoseconds after that edge. At the end of a window STOP_EN falls at once, the mask closes when a return in progress has ended (or by force about 25 ns later), READY falls about 2 ns after the mask has closed, and the LDO turns off after READY. The count must cover the chain's start-up of up to 790 ns, because the shaper input of a chain that has just been powered up crosses the trip point more than once (twice within 200 ns of LDO_EN in the wake testbench at tt), and a mask opened between the crossings would pass the second as a false STOP. At 125 MHz this takes a count of 100 or more. The sequencer is described in doc/sequencer.md, and the whole macro in the datasheet, doc/datasheet.md.
 
 ## Layout of the core
 
@@ -43,7 +43,7 @@ The core measures 258.3 um by 44.0 um (11,366 um2), and signoff extracts 717 fF 
 
 ## Results
 
-The figures below come from one `make test` run at commit 5ca8295 on an 8-core machine. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the sequencer are their SPICE netlists. signoff therefore prints these rows as met on the schematic. The loop rows break each loop in the children's schematics, with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit.
+The figures below come from the CI run on a clean clone at commit 2d675d6, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -54,15 +54,21 @@ The figures below come from one `make test` run at commit 5ca8295 on an 8-core m
 | Whole circuit, STOP edges for a 5 uA return 50 ns after READY | exactly 1 | 1 | 1 at every corner |
 | Whole circuit, STOP edges before that return | 0 | 0 | 0 |
 | Whole circuit, STOP edges while READY is low, a 300 uA return 1.2 ns before the fall of EN_RANGE included | 0 | 0 | 0 |
-| Self-biased stages settled after LDO_EN | 1600 ns or less | 730 ns | 735 ns (ff_cold) |
-| Active supply current | 1.2 mA or less at tt | 0.448 mA | |
-| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.434 uA (ff_hot) |
+| Self-biased stages settled after LDO_EN | 1600 ns or less | 754 ns | 786 ns (ff_cold) |
+| Active supply current | 1.2 mA or less at tt | 0.469 mA | |
+| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.419 uA (ff_hot) |
 | LDO loop phase margin (schematic) | 45 deg or more | 78.7 deg | 71.3 deg (ss_cold) |
 | Booster loop phase margin (schematic) | 45 deg or more | 104 deg | 98.8 deg (ff_cold) |
 | Gain stage loop phase margin (schematic) | 45 deg or more | 90.4 deg | 90.4 deg (tt) |
 | False STOP edges with 20 mV of 125 MHz ripple on VDD (stretch) | 0 | 0 | 0 at every corner |
+| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.007 ns | 0.020 ns (ss_hot) |
+| Sequencer testbench failures (250 cases) | 0 | 0 | |
+| Sequencer outputs unknown after reset | 0 | 0 | |
+| Flow setup slack, slow and fast corners, 5% derate | 0 ns or more | 2.463 ns | |
+| Flow hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.208 ns | |
+| Flow routing violations | 0 | 0 | |
 
-The drawn core's own configuration, signoff/amprel_afe.toml, found no DRC error in KLayout's deck or Magic's full rules and an LVS match, and its ac testbench gave a transimpedance at 150 MHz of 101.1 to 103.5 dBohm over the five corners. signoff leaves that row open, because the bias and the LDO in the same testbench have no layout, and signoff/pending says so.
+The drawn core's own configuration, signoff/amprel_afe.toml, found no DRC error in KLayout's deck or Magic's full rules and an LVS match, and its ac testbench gave a transimpedance at 150 MHz of 101.1 to 103.5 dBohm over the five corners. signoff leaves that row open, because the bias and the LDO in the same testbench have no layout, and signoff/pending says so. That configuration ended SIGNOFF OPEN with this one item.
 
 The project's own rows held at every corner in the same run:
 
@@ -73,37 +79,42 @@ The project's own rows held at every corner in the same run:
 | STOP pulses shorter than 1 ns, mask testbench | 0 | 0 |
 | STOP after the mask closed, mask testbench | 0 | 0 |
 | STOP or MASK high after a reset from both forced high, mask testbench | 0 | 0 |
-| Fall of EN_RANGE to STOP low | 40 ns or less | 8.8 to 9.6 ns |
-| Fall of EN_RANGE to READY low | 40 ns or less | 11.0 to 12.2 ns |
-| READY low after STOP low | 0 ns or more | 1.8 to 2.9 ns |
-| READY after the last written count of 200 | 200 to 203 cycles | 201.6 to 201.8 cycles |
-| First return after READY | 45 to 55 ns | 47.3 to 48.8 ns |
+| Fall of EN_RANGE to STOP low | 40 ns or less | 8.9 to 9.9 ns |
+| Fall of EN_RANGE to READY low | 40 ns or less | 10.3 to 12.5 ns |
+| READY low after STOP low | 0 ns or more | 0.43 to 3.2 ns |
+| READY after the last written count of 200 | 200 to 203 cycles | 201.7 to 202.0 cycles |
+| First return after READY | 45 to 55 ns | 50.1 to 52.4 ns |
+| Model threshold as a return amplitude | 1.5 to 5 uA | 3.15 to 3.80 uA |
+| Cells between the CLK pin and its clock gate (R11) | 0 | 0 |
 
-The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 325 MHz, an input impedance of 432 ohm at 150 MHz, loaded gains of 78.5 dBohm for the RGC and 11.3 dB and 11.7 dB for the gain stages, VLDO 1.404 V, the shaper input resting at 0.364 V against an estimated trip point of 0.700 V, a 5 uA peak of 1.089 V, and STOP delays of 2.70 ns at 5 uA and 1.62 ns at 300 uA. The threshold referred to the input is estimated at 2.31 uA at tt and at 2.09 to 3.04 uA over every corner and mismatch sample. The plan's bandwidth floor of 250 MHz is missed at ff_hot (244 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md.
-
-The model, the sequencer's own testbench and reset test, the sequencer's placement and routing, two of the four planted faults and the datasheet are not built yet.
+The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 325 MHz, an input impedance of 432 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.70 ns at 5 uA and 1.62 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.31 uA at tt and at 2.09 to 3.04 uA over every corner and mismatch sample. The plan's bandwidth floor of 250 MHz is missed at ff_hot (244 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
 
 ## CPU time
 
-The times below are the wall time of each run in the same `make test` run, on one thread each, with up to eight runs side by side and the crossed-corner sweep running beside it for its first six minutes. That run took 114 CPU minutes of user time and 26 minutes of wall time. The CI run on a clean clone of commit 6a546e1 gave the same figures in 118 CPU minutes of user time and 25 minutes of wall time on the same machine. A CI machine of 2 cores needs about an hour.
+The CI run at commit 2d675d6 took 139 CPU minutes of user time and 32.6 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. A CI machine of 2 cores needs about 75 minutes. The times below are the wall time of each run in that run, on one thread each.
 
-| Testbench | Runs | Time a run | Total |
+| Run | Runs | Time a run | Total |
 |---|---|---|---|
-| wake | 5 | 17 min | 87 min |
-| pulse | 105 | 15 s | 27 min |
-| mask | 5 | 80 s | 6.4 min |
-| ripple | 5 | 28 s | 2.3 min |
-| loops | 5 | 11 s | 1.0 min |
-| ac | 5 | 5 s | 0.4 min |
+| wake testbench | 5 | 19.4 min | 97 min |
+| pulse testbench | 105 | 14 s | 24 min |
+| mask testbench | 5 | 49 s | 4.1 min |
+| model testbench | 5 | 45 s | 3.7 min |
+| `make flow` (once, before signoff) | 1 | about 3 min | 3 min |
+| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 2.4 min |
+| ripple testbench | 5 | 16 s | 1.4 min |
+| loops testbench | 5 | 8 s | 0.6 min |
+| sequencer testbench | 1 | 36 s | 0.6 min |
 | amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 40 s | 0.7 min |
+| ac testbench | 5 | 4 s | 0.3 min |
+| flow testbench (timing of the routed run) and reset test | 2 | 5 s | 0.1 min |
 
-The pulse deck places its three returns 60 ns apart in 200 ns with a 0.1 ns print step, where it had them 200 ns apart in 700 ns with a 50 ps step. Both decks ran at tt, ss_cold and ff_hot on the extracted core, and the delays, walk and threshold agreed within 0.015 ns and 0.01 uA, at a third of the time.
+The wake testbench is listed first, so its five runs start first, and they set the wall time. It simulates about 2.1 us of the whole circuit with the routed sequencer, whose 1,638 transistors are most of the deck.
 
 ## Use
 
-The project needs the `signoff` command, which judges every figure against the specification, with ngspice 45, Yosys, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and Python 3 with NumPy and pytest (requirements.txt). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs the `signoff` command, which judges every figure against the specification, with ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, OpenVAF, Yosys, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT (default /opt/pdk), and Python 3 with NumPy and pytest (requirements.txt). The plots of the datasheet also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-The main job, the whole circuit with its synthesised sequencer and the extracted core waking up at the typical corner and answering a 5 uA return 50 ns after READY:
+The main job, the whole circuit with its routed sequencer and the extracted core waking up at the typical corner and answering a 5 uA return 50 ns after READY:
 
     make wake
 
@@ -115,6 +126,8 @@ The crossed corners, outside CI, with their logs in build/crossed:
 
     make crossed
 
+The records that are too long for CI, each written to doc/data with the command that made it in its first line: the model's STOP delay against return amplitude at every corner (`make model-sweep`), and the metastability window of the STOP mask (`make metastability`). The datasheet's plots are drawn from a `make test` run and those records by `make plots`.
+
 ## Planted faults
 
 Each fault is a patch in tests/cases that signoff applies to a copy of the project, and each must make a passing check fail.
@@ -123,6 +136,8 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 |---|---|---|
 | The LDO's Miller capacitor returned to VSS instead of VLDO | ldo_miller_to_ground.patch | row ldo_stability (signoff/amprel.toml) |
 | The middle shaper unit of the interleaved row drawn as a gain 2 unit | layout_shaper_unit_on_gain.patch | lvs (signoff/amprel_afe.toml) |
+| XPoo of the threshold offset mirror drawn at a quarter of its width | bias_offset_mirror_quarter.patch | row model_threshold, a figure of the model (signoff/amprel.toml) |
+| The wake count compared before its increment, so every count ends one cycle late | sequencer_count_off_by_one.patch | row sequencer_bench (signoff/amprel.toml) |
 
 ## Contents
 
@@ -130,11 +145,13 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 |---|---|
 | cells/ | one SPICE subcircuit a block: amprel_bias, amprel_ldo, amprel_rgc, amprel_gain, amprel_shaper, amprel_stop, amprel_afe (bump node to STOP), amprel_rx and the top level amprel |
 | layout/ | the Magic scripts that draw amprel_afe, and the snapshot script for its picture |
-| rtl/ | the sequencer in SystemVerilog |
+| rtl/ | the sequencer in SystemVerilog, and its reset testbench for Icarus in rtl/tb |
+| model/ | the Verilog-A model of the receive chain for OpenVAF |
+| flow/ | the OpenROAD flow settings, constraints and script of the sequencer |
 | synth/ | the writer of the sequencer's SPICE netlist from the routed netlist (built into build/flow, never committed) |
-| bench/ | ngspice testbenches ac, pulse, wake, mask, loops and ripple, with the detector, TDC and driver fixtures |
+| bench/ | ngspice testbenches ac, pulse, wake, mask, loops, ripple and metastability, with the detector, TDC and driver fixtures, the model testbench and its sweep, and the sequencer testbench |
 | meas/ | the measurements that turn each testbench's waveforms into figures |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
-| corners/ | the configuration of the crossed corners |
+| corners/ | the configurations of the crossed corners and of the metastability sweep |
 | tests/ | unit tests of the measurements, their input cases and the planted faults |
-| doc/ | design review, sequencer description, crossed corners, layout picture and notes on design failures |
+| doc/ | datasheet with its plots and their scripts (doc/plots) and recorded sweeps (doc/data), design review, model, sequencer and flow descriptions, crossed corners and notes on design failures |

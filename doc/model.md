@@ -112,19 +112,21 @@ The figures below come from the model testbench at the five corners as `make mod
 
 ## Delay against amplitude
 
-doc/data/model_sweep.csv holds the model's STOP delay and STOP edge count for 23 return amplitudes from 1.5 uA to 1 mA at each corner, with the parameters of doc/data/model_parameters.csv, and the transistors' at tt for five of them. `make model-sweep` writes both files. The model gives one STOP edge for every return from 4.2 uA up at every corner and none up to 3 uA. At tt it compares with the transistors as follows.
+doc/data/model_sweep.csv holds the model's STOP delay and STOP edge count for 23 return amplitudes from 1.5 uA to 1 mA at each corner, with the parameters of doc/data/model_parameters.csv, and the transistors' at tt for seven of them. `make model-sweep` writes both files. The model gives one STOP edge for every return from 4.2 uA up at every corner and none up to 3 uA. At tt it compares with the transistors as follows.
 
 | Return | Transistors | Model |
 |---|---|---|
 | 1.5 uA | no STOP | no STOP |
-| 5 uA | 2.694 ns | 2.699 ns |
-| 30 uA | 1.939 ns | 1.943 ns |
+| 2.6 uA | no STOP | no STOP |
+| 2.7 uA | 3.697 ns | no STOP |
+| 5 uA | 2.692 ns | 2.699 ns |
+| 30 uA | 1.938 ns | 1.943 ns |
 | 300 uA | 1.618 ns | 1.652 ns |
 | 1 mA | 1.573 ns | 1.593 ns |
 
 ## Differences from the transistors
 
-The model's threshold is higher than that of the transistors. At tt the extracted core gave STOP for a 2.7 uA return and none for 2.6 uA in scratch runs, where the model's threshold is 3.30 uA. Once the shaper switches, its kick lifts the transistors' g2_out 40 to 60 mV above the model's, which carries a return that has just reached the trip point on through amprel_stop. The model leaves the kick out.
+The model's threshold is higher than that of the transistors. At tt the extracted core gave STOP for a 2.7 uA return and none for 2.6 uA (transistor points of `make model-sweep`), where the model's threshold is 3.30 uA. Once the shaper switches, its kick lifts the transistors' g2_out 40 to 60 mV above the model's, which carries a return that has just reached the trip point on through amprel_stop. The model leaves the kick out.
 
 The model's STOP pulse for 5 uA is 0.09 to 0.42 ns shorter than that of the transistors, most at ss_cold (1.94 ns against 2.36 ns). The model holds its comparator active for t_settle after LDO_EN. In the wake run at tt the transistors' shaper went idle 14 ns after LDO_EN, was active again from about 50 ns to 200 ns while g2_out swung up to 1.09 V, and stayed idle after that. The supply current is a constant while LDO_EN is high. The model has no transient noise, and its inner nodes take VSS as 0 V.
 

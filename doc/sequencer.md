@@ -12,7 +12,7 @@ The subcircuit port order is `VDD VSS CLK RST_N EN_RANGE WAKE_LOAD WAKE_CYCLES0 
 | RST_N | input | asynchronous reset, clears the sequence and presets the wake count to 200 |
 | EN_RANGE | input | ranging window, asynchronous to CLK |
 | WAKE_LOAD | input | asynchronous write strobe of the wake count |
-| WAKE_CYCLES[7:0] | input | wake count N, 1 to 255, with 0 taken as 256 |
+| WAKE_CYCLES[7:0] | input | wake count N, 1 to 255, with 0 taken as 256, and 100 or more at 125 MHz to cover the chain's start-up |
 | MASK | input | state of the STOP mask latch in amprel_stop |
 | LDO_EN | output | EN_RANGE after two synchroniser flip-flops, held by READY at the end of a window |
 | READY | output | the STOP mask, rising with it and falling one delay line after it |
@@ -31,7 +31,7 @@ EN_RANGE rising releases the asynchronous clear of the range flip-flops and open
 The clock gate closes with EN_RANGE, so the end of a window is ordered by logic and by amprel_stop alone, never by CLK edges:
 
 1. EN_RANGE low (or RST_N low) clears STOP_EN and the count at once.
-2. The mask latch in amprel_stop takes STOP_EN only while the shaper is idle, so the mask closes at the end of a return in progress, or at once if there is none. A STOP that has begun runs to its natural end. If the shaper stays active, the latch is cleared by force about 20 ns after STOP_EN fell.
+2. The mask latch in amprel_stop takes STOP_EN only while the shaper is idle, so the mask closes at the end of a return in progress, or at once if there is none. A STOP that has begun runs to its natural end. If the shaper stays active, the latch is cleared by force about 25 ns after STOP_EN fell.
 3. READY is the OR of MASK and MASK taken through the delay line of five clkdlybuf4s50 cells, so it falls about 2 ns after the mask has closed. The STOP gate closes with the mask, so STOP is low by then.
 4. LDO_EN is the OR of the second synchroniser flip-flop and READY, so it falls only after READY.
 
@@ -49,23 +49,37 @@ WAKE_LOAD is synchronised in two flip-flops on the load clock, which are cleared
 | WAKE_LOAD and EN_RANGE | never high together |
 | Write completed | by the first CLK rising edge after WAKE_LOAD falls |
 
+## Testbenches
+
+The sequencer testbench, bench/sequencer.py, runs the RTL in Icarus through ngspice's d_cosim, with the Verilog-A model of the receive chain (doc/model.md) at its tt defaults in place of amprel_rx. From seed 11 it writes one deck of 34 windows, with EN_RANGE and WAKE_LOAD at random CLK phases, windows cut short, resets in three places, writes of 1, 37, 200, 255 and 0 (taken as 256), short strobes and two writes in a row, and 193 returns of 1.5, 5 and 300 uA at both ends of windows, inside them, while the chain settles and in power-down. A second copy of the model, never masked, gives the expected STOP for every return and the settle time. The checks are in meas/sequencer.py, and each failure is counted by kind:
+
+| Failure | Counted when |
+|---|---|
+| count | STOP_EN does not rise on edge N + 2 of the last completed write |
+| ready_time | READY does not rise at STOP_EN, or once the chain has settled if that is later |
+| ready_unsettled | READY rises before the chain has settled |
+| ready_held | READY does not fall after the mask closes |
+| stop_not_ready | STOP is high while READY is low |
+| ready_fall_in_stop | READY falls while STOP is high |
+| stop_cut | a STOP is shorter than the model's pulse for the same return |
+| stop_stray | a STOP comes with no return to cause it |
+| return_missed | a return inside a settled READY window gives no STOP |
+| unknown | an output stays between 30 % and 70 % of the supply for more than 1 ns |
+
+The kit's functional gate models carry no delay, so in this testbench READY falls with the mask rather than a delay line after it. The d_cosim output delay of 0.3 ns stands in for clock to output.
+
+The reset test, rtl/tb/amprel_sequencer_reset_tb.sv, runs six copies of the RTL in Icarus with EN_RANGE low and high and WAKE_LOAD low and high through RST_N, and counts LDO_EN, STOP_EN and READY that are unknown after reset.
+
 ## Results
 
-The wake testbench of the whole circuit ends its window with a 300 uA return 1.2 ns before the fall of EN_RANGE. Two runs at tt with this version of the sequencer gave the times below, measured from the fall of EN_RANGE to the last fall of each output. The first run simulated amprel_afe from its schematic, the second from the extracted layout, both with the bias, the LDO and the sequencer from their netlists.
+The CI run on a clean clone at commit 2d675d6 gave 0 failures in 250 cases of the sequencer testbench (34 windows, 23 writes, 193 returns) and 0 unknown outputs in 72 checks of the reset test. In the same run the wake testbench of the whole circuit, with the routed sequencer and the extracted core, gave the figures below. It ends its window with a 300 uA return 1.2 ns before the fall of EN_RANGE, and the times are measured from the fall of EN_RANGE to the last fall of each output.
 
-| amprel_afe | STOP low | READY low | LDO_EN low | Shortest STOP of the run |
-|---|---|---|---|---|
-| schematic | 7.8 ns | 9.7 ns | 10.0 ns | 2.57 ns |
-| extracted | 8.8 ns | 11.1 ns | 11.4 ns | 2.62 ns |
+| Corner | READY after EN_RANGE | STOP low | READY low | READY after STOP | Shortest STOP | Power-down current |
+|---|---|---|---|---|---|---|
+| tt | 201.8 cycles | 8.95 ns | 11.43 ns | 2.48 ns | 2.64 ns | 0.126 uA |
+| ss_cold | 202.0 cycles | 9.20 ns | 12.29 ns | 3.10 ns | 2.39 ns | 0.098 uA |
+| ss_hot | 202.0 cycles | 9.31 ns | 12.52 ns | 3.22 ns | 2.69 ns | 0.109 uA |
+| ff_cold | 201.7 cycles | 9.17 ns | 11.15 ns | 1.98 ns | 2.65 ns | 0.120 uA |
+| ff_hot | 201.7 cycles | 9.86 ns | 10.29 ns | 0.43 ns | 2.70 ns | 0.419 uA |
 
-The figures below come from ngspice transients of build/rtl/amprel_sequencer.spice with no wire capacitance, on the version before the MASK input was added, in which READY fell one delay line after STOP_EN and LDO_EN fell with EN_RANGE. The clocked part is unchanged, and these runs have not been repeated since. Inputs were driven through sky130_fd_sc_hd__buf_2 cells on a separate bench supply, each output was loaded by one sky130_fd_sc_hd__inv_1, and VDD was measured through a 0 V source. The run wrote 5 through WAKE_LOAD (a 36 ns strobe at an odd phase), raised EN_RANGE at an odd phase, lowered it 150 ns later and then stayed in power-down. Currents are averaged over eight whole CLK cycles.
-
-| Corner | READY after EN_RANGE | READY fall after STOP_EN (delay line) | Current after READY | Power-down current |
-|---|---|---|---|---|
-| tt | 7th edge | 1.73 ns | 21.8 uA | 0.05 uA |
-| ss_cold | 7th edge | 2.37 ns | 18.7 uA | below 0.01 uA |
-| ss_hot | 7th edge | 2.42 ns | 20.1 uA | 0.02 uA |
-| ff_cold | 7th edge | 1.31 ns | 23.9 uA | 0.09 uA |
-| ff_hot | 7th edge | 1.45 ns | 25.8 uA | 0.10 uA |
-
-STOP_EN rose on the 8th edge at every corner, and LDO_EN and STOP_EN fell 0.3 to 0.7 ns after EN_RANGE. Two shorter ff_hot runs that stayed in power-down, with the same drivers, gave 0.017 uA with CLK stopped and 0.099 uA with CLK running, so about 0.08 uA is drawn through the clock gate input. In Icarus, the RTL and the gate netlist (kit models with FUNCTIONAL and UNIT_DELAY) gave the same latencies for counts of 1, 5, 37, 200 and 256. In the same runs, 400 strobes of random width and phase wrote the whole value or nothing, every strobe of four cycles or more wrote, and no output was unknown after a reset with EN_RANGE low or high. These logic runs do not model runt pulses or metastability, and neither they nor the ngspice runs above are part of the project's testbenches yet. The self-checking sequencer testbench and the reset test are listed in signoff/pending.
+At ff_hot READY fell only 0.43 ns after STOP, against 2.0 to 3.2 ns at the other corners. The last return's shaper edge there arrives near the decision point of the mask latch at the fall of STOP_EN (datasheet, section on metastability). The wake testbench does not record MASK, so the cause has not been traced further.

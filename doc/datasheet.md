@@ -1,0 +1,189 @@
+# Amprel receive-pixel front end
+
+Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA, and a sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
+
+The input stage is a regulated cascode whose booster loop holds the input node. Two self-biased inverter gain stages follow through MIM coupling capacitors, then a shaper inverter drawn from the same unit devices as the second gain stage, so that an offset current into that stage sets the threshold and the trip points track over process. An LDO supplies the chain at 1.4 V. amprel_stop restores the shaper output to 1.8 V and holds the STOP mask latch, which changes only while the shaper is idle.
+
+```
+             VDD 1.8 V                          VLDO 1.4 V
+               |                                    |
+  IBIAS --> [ amprel_bias ] ----> [ amprel_ldo ] ---+-------------------------+
+                                        ^ LDO_EN    |                         |
+ IN --+-- [ amprel_rgc ] --Cc1-- [ amprel_gain ] --Cc2-- [ amprel_gain | amprel_shaper ] --+-- [ amprel_stop ] --> STOP
+      |    (booster loop)                                 threshold offset IOFS           (mask latch) |  ^ STOP_EN
+   [ clamp ]                                                                                    MASK v  |
+ CLK, RST_N, EN_RANGE, WAKE_LOAD, WAKE_CYCLES[7:0] --> [ amprel_sequencer ] ----> LDO_EN, STOP_EN, READY
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| IN | input | analog | APD anode through the bump, current flowing into the pin |
+| IBIAS | input | analog | 10 uA reference current pushed into the pin |
+| VDD | supply | 1.71 to 1.89 V | only supply pin |
+| VSS | ground | 0 V | |
+| CLK | input | 1.8 V CMOS | 125 MHz, free-running, also between windows |
+| RST_N | input | 1.8 V CMOS | asynchronous reset, active low, presets the wake count to 200 and clears the mask |
+| EN_RANGE | input | 1.8 V CMOS | high for a ranging window, asynchronous to CLK |
+| WAKE_LOAD | input | 1.8 V CMOS | asynchronous write strobe of the wake count |
+| WAKE_CYCLES[7:0] | input | 1.8 V CMOS | wake count N, 0 taken as 256 |
+| STOP | output | 1.8 V CMOS | one rising edge for each detected return |
+| READY | output | 1.8 V CMOS | high while the STOP mask is open |
+
+## Operation
+
+### Ranging window
+
+EN_RANGE rising opens the sequencer's clock gate. LDO_EN rises on the second CLK edge after it and powers up the LDO, the bias and the chain. The sequencer counts N edges and raises STOP_EN on edge N + 2. The mask latch takes STOP_EN once the shaper is idle, STOP is then live, and READY rises with the mask. With the default count of 200, READY comes about 202 cycles after EN_RANGE.
+
+The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 786 ns over the five corners (wake testbench, ff_cold), so at 125 MHz the count must be 100 or more.
+
+### Detection
+
+A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2.3 ns or more. Returns up to 1 mA give one edge.
+
+### End of a window
+
+The clock gate closes with EN_RANGE, so the end of a window runs without CLK:
+
+1. EN_RANGE low, or RST_N low, clears STOP_EN and the count at once.
+2. The mask closes when the shaper is idle, so a STOP that has begun runs to its natural end. If the shaper stays active, the latch is cleared by force 23 to 26 ns after STOP_EN fell (model testbench, the shaper held active by a long 300 uA return).
+3. READY falls a delay line of about 2 ns after the mask has closed, so STOP is low by then.
+4. LDO_EN falls after READY, and the chain powers down.
+
+A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
+
+### Wake count write
+
+WAKE_CYCLES is written by a strobe on WAKE_LOAD while EN_RANGE is low. The strobe is synchronised to CLK, so a strobe that ends too early writes either the whole value or nothing.
+
+| Rule | Value |
+|---|---|
+| WAKE_LOAD high | 4 CLK cycles or more |
+| WAKE_LOAD low between strobes | 2 CLK cycles or more |
+| WAKE_CYCLES | stable while WAKE_LOAD is high |
+| WAKE_LOAD and EN_RANGE | never high together |
+| Wake count N | 100 or more at 125 MHz |
+
+## Electrical characteristics
+
+Every figure below comes from the sign-off testbenches at the five corners of the specification:
+
+| Corner | Process | VDD | Temperature | Poly resistance and MIM |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.71 V | -20 C | low R, high C |
+| ss_hot | slow | 1.71 V | 85 C | low R, high C |
+| ff_cold | fast | 1.89 V | -20 C | high R, low C |
+| ff_hot | fast | 1.89 V | 85 C | high R, low C |
+
+amprel_afe, the path from the bump node to STOP, is the netlist extracted from its drawn layout. The bias, the LDO and the routed sequencer are their SPICE netlists, and the loop phase margins are taken on the schematics of the blocks with the extracted wiring of the core as estimates. The input returns are trapezoids with 0.5 ns edges and 2.5 ns at half height, through a 0.4 pF detector and the bump.
+
+The tables of electrical characteristics, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 2d675d6. Typical is tt, and each extreme names its corner.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Transimpedance at 150 MHz | 101.1 (ff_hot) | 103.5 | 103.5 (tt) | dBohm |
+| Transimpedance at 30 MHz | 99.3 (ss_cold) | 101.4 | 102.6 (ff_cold) | dBohm |
+| Low cut-off, -3 dB | 2.83 (ff_hot) | 3.37 | 3.55 (ss_cold) | MHz |
+| Bandwidth, -3 dB | 244 (ff_hot) | 325 | 325 (tt) | MHz |
+| Input impedance at 150 MHz | 332 (ff_cold) | 432 | 603 (ss_hot) | ohm |
+| Input noise, 1 MHz to 1 GHz | 90.6 (ff_cold) | 109.9 | 125.9 (ss_hot) | nA rms |
+| STOP edges, 1.5 uA return | 0 | 0 | 0 |  |
+| STOP edges, 5 uA return | 1 | 1 | 1 |  |
+| STOP edges, 300 uA return | 1 | 1 | 1 |  |
+| False STOP edges, 20 mV of 125 MHz on VDD | 0 | 0 | 0 |  |
+| Regulated supply VLDO | 1.376 (ff_hot) | 1.404 | 1.431 (ss_cold) | V |
+| LDO phase margin | 71.2 (ss_cold) | 78.7 | 82.4 (ff_hot) | deg |
+| Booster phase margin | 98.8 (ff_cold) | 103.9 | 120.8 (ss_cold) | deg |
+| Gain stage phase margin | 90.3 (tt) | 90.3 | 98.2 (ff_hot) | deg |
+
+The pulse testbench also ran 20 mismatch samples at each corner. All 100 gave no STOP edge for 1.5 uA and exactly one for 5 uA and 300 uA.
+
+The threshold referred to the input lies between 2.6 uA, which gave no STOP, and 2.7 uA, which gave one 3.70 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.31 uA at tt and at 2.09 to 3.04 uA over every corner and mismatch sample. The model puts it at 3.15 to 3.80 uA over the corners, because it leaves out the kick that the switching shaper returns to its input (doc/model.md).
+
+## Frequency response and noise
+
+![Transimpedance and input noise density at the five corners](datasheet_ac.png)
+
+The curves come from the ac testbench on the extracted core at the five corners (`signoff sim signoff/amprel.toml ac`, drawn by doc/plots/ac_curves.py). The transimpedance is taken from the current into IN to the shaper input, and the noise density is the output noise over the transimpedance at each frequency. The input noise in the table is the output noise from 1 MHz to 1 GHz over the midband transimpedance.
+
+## Timing
+
+![Wake-up and end of a window at tt](datasheet_wake.png)
+
+The wake testbench writes 37 and then 200, opens a window, sends a 5 uA return 50 ns after READY and a 300 uA return 1.2 ns before the fall of EN_RANGE. The figure is its tt run from the CI run, drawn by doc/plots/wake_sequence.py, with the supply current averaged over one CLK period.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| STOP delay, 5 uA return | 2.26 (ff_cold) | 2.70 | 3.30 (ss_cold) | ns |
+| STOP delay, 300 uA return | 1.23 (ff_cold) | 1.62 | 2.02 (ss_cold) | ns |
+| Walk, 5 uA against 300 uA | 1.02 (ff_cold) | 1.08 | 1.27 (ss_cold) | ns |
+| STOP pulse width, shortest | 2.35 (ss_cold) | 2.58 | 2.65 (ff_hot) | ns |
+| Start-up, LDO_EN to settled chain | 692 (ss_cold) | 754 | 786 (ff_cold) | ns |
+| READY after EN_RANGE, count of 200 | 201.7 (ff_cold) | 201.8 | 202.0 (ss_cold) | cycles |
+| EN_RANGE fall to STOP low | 8.9 (tt) | 8.9 | 9.9 (ff_hot) | ns |
+| EN_RANGE fall to READY low | 10.3 (ff_hot) | 11.4 | 12.5 (ss_hot) | ns |
+| STOP low to READY low | 0.4 (ff_hot) | 2.5 | 3.2 (ss_hot) | ns |
+
+The wake testbench ends its window with a 300 uA return whose shaper edge arrives within a few hundred picoseconds of the fall of STOP_EN, near the decision point of the mask latch (see below). That return gave the smallest gap between STOP low and READY low, 0.43 ns at ff_hot, against 2.0 to 3.2 ns at the other corners. The testbench does not record MASK, so the cause has not been traced further.
+
+![STOP delay against return amplitude](datasheet_stop_delay.png)
+
+The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.035 ns of them from 5 uA to 1 mA. It gives no STOP up to 3 uA and one from 4.2 uA at every corner, where the extracted core already gave STOP at 2.7 uA, so the curves do not hold near the threshold.
+
+## Mask latch metastability
+
+A return whose shaper edge arrives close to an edge of STOP_EN meets the mask latch in amprel_stop while it is being written. Each edge has a decision point in the arrival time. At the fall of STOP_EN a return earlier than that point gives a whole STOP and a later one gives none, and at the rise it is the other way round. The decision point at the rise comes 1.0 to 1.9 ns after STOP_EN.
+
+Near the decision point the latch resolves slowly. The time MASK spends between 10 % and 90 % of VDD grows by the resolution constant in the table each time the distance to the decision point shrinks by a factor of e. A STOP that is taken close to the decision point starts late and ends at its usual time, so it is shorter.
+
+| Corner | Edge | Shaper edge at decision, after STOP_EN | Longest MASK transit | Offsets with MASK transit over 1 ns | Resolution constant, before and after | Shortest STOP |
+|---|---|---|---|---|---|---|
+| tt | fall | 264 ps | 0.82 ns | none seen, 0.05 ps by extrapolation | 86 and 93 ps | 2.66 ns |
+| tt | rise | 1289 ps | 1.21 ns | 2.2 to 4.0 ps | 100 and 81 ps | 2.61 ns |
+| ss_cold | fall | 339 ps | 1.57 ns | 3.4 to 11 ps | 249 and 201 ps | 2.27 ns |
+| ss_cold | rise | 1895 ps | 3.27 ns | 60 to 134 ps | 213 and 306 ps | 0.84 ns |
+| ff_hot | fall | 232 ps | 1.14 ns | up to 1.4 ps | 186 and 45 ps | 2.60 ns |
+| ff_hot | rise | 983 ps | 0.89 ns | none seen, 0.07 ps by extrapolation | 57 and 69 ps | 2.68 ns |
+
+The figures come from one `make metastability` run at commit af3924a (doc/data/metastability.csv), with amprel_afe extracted from its layout, the bias and the LDO from their schematics, and no mismatch. Each run places one 5 uA return against one edge of STOP_EN. Thirteen bisection steps placed each decision point within 0.37 ps, and returns were then placed 1, 3, 10, 30, 100, 300 and 1000 ps on either side. In that run MASK always came to a rail within 5 ns, and no STOP was shorter than 1 ns. A finer search of eight further returns at the ss_cold rise (`signoff sim corners/metastability.toml metastability`) found STOP pulses of 0.84 ns and 0.98 ns for returns within about 0.02 ps of the decision point, and a MASK transit of 3.27 ns. A window start therefore passes a STOP shorter than 1 ns only for a return inside a band of about 0.02 ps at the slow corner, and the TDC behind the macro must tolerate such a pulse or discard the first nanoseconds after READY rises.
+
+Not swept: 300 uA returns, mismatch, the corners other than tt, ss_cold and ff_hot, supply ripple, and a rise of STOP_EN after a short low time, when the clear node has not fully charged.
+
+## Supply currents
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.686 (ff_hot) | mA |
+| Supply current, power-down, CLK running | 0.098 (ss_cold) | 0.126 | 0.419 (ff_hot) | uA |
+
+The active current is averaged over four CLK cycles after READY and before the first return, and the power-down current over ten CLK cycles with CLK running, once VLDO has fallen below 10 mV after a window. The specification bounds the active current at tt (1.2 mA) and the power-down current at ff_hot (2 uA). The power-down current includes the sequencer's clock gate input, the only gate that CLK reaches in power-down.
+
+## Layout
+
+![amprel_afe layout](amprel_afe_layout.png)
+
+amprel_afe measures 258.3 um by 44.0 um (11,366 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 717 fF of wiring capacitance. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
+
+## Model
+
+model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the ports of amprel_rx, described in doc/model.md. Its parameters are taken at each corner from block runs of the extracted core, and its STOP delay for a 5 uA return agrees with the transistors as follows (model testbench, CI run):
+
+| Corner | STOP delay, 5 uA, extracted core (ns) | STOP delay, 5 uA, model (ns) | Difference (ns) |
+|---|---|---|---|
+| tt | 2.692 | 2.699 | 0.007 |
+| ss_cold | 3.287 | 3.289 | 0.002 |
+| ss_hot | 3.161 | 3.181 | 0.020 |
+| ff_cold | 2.247 | 2.234 | 0.013 |
+| ff_hot | 2.495 | 2.485 | 0.010 |
+
+## Not covered
+
+- The bias and the LDO have no layout, so no figure includes their parasitics, and the loop phase margins are schematic figures.
+- ngspice has no periodic noise analysis and its devices are silent in transient. The noise figures are small-signal figures of the active chain, and no transient run includes noise, so the rate of false STOP edges from noise is not given.
+- The sequencer logic runs in Icarus with gates of zero delay. Its timing on silicon is covered by the flow's static timing and by the whole-circuit wake testbench at the five corners.
+- A 5 uA return shortly after a 300 uA return was not simulated on the transistors. In the model it is lost within 80 ns of the larger one.
+- The crossed corners (doc/crossed_corners.md) were run on the testbenches ac, loops, pulse and mask, not on the wake testbench.
+- Substrate coupling between tiled macros, the APD's own capacitance spread beyond 0.4 pF and temperatures outside -20 C to 85 C were not simulated.
