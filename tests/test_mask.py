@@ -1,9 +1,7 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
+
+import post_script
 
 from meas import edges, mask, waves
 
@@ -102,11 +100,6 @@ def test_missing_vector_fails():
 
 @pytest.mark.parametrize("content", [None, " time vdd stop mask stop_en rst_n\n 0 1.8 0 0 0 0\n 1e-9 1.8 0.2 nan-ish 0 0\n"])
 def test_missing_or_garbled_table_fails_the_script(tmp_path, content):
-    if content is not None:
-        (tmp_path / "mask.txt").write_text(content)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    result = subprocess.run([sys.executable, "-m", "meas.mask"], cwd=root, env=environment,
-                            capture_output=True, text=True)
+    result = post_script.run("meas.mask", tmp_path, "mask.txt", content)
     assert result.returncode == 1
     assert "runt_pulses" not in result.stdout

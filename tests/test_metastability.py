@@ -1,11 +1,10 @@
 import importlib.util
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
+
+import post_script
 
 from meas import metastability, waves
 
@@ -105,11 +104,7 @@ def test_missing_return_or_vector_fails():
 
 @pytest.mark.parametrize("content", [None, " time vdd stop mask stop_en sh_out iin\n 0 1.8 0 0 1.8 1.4 0\n 1e-9 1.8 x 0 1.8 1.4 0\n"])
 def test_missing_or_garbled_table_fails_the_script(tmp_path, content):
-    if content is not None:
-        (tmp_path / "metastability.txt").write_text(content)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "meas.metastability"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = post_script.run("meas.metastability", tmp_path, "metastability.txt", content)
     assert result.returncode == 1
     assert "mask_transit_ns" not in result.stdout
 

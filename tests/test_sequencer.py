@@ -1,9 +1,7 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
+
+import post_script
 
 from meas import sequencer, waves
 
@@ -189,11 +187,6 @@ def test_repeated_time_rows_are_dropped_and_decreasing_time_fails():
 
 @pytest.mark.parametrize("content", [None, "time vdd clk\n0 1.8 0\n1e-9 1.8 oops\n", "time vdd clk\n0 1.8 0\n1e-9 1.8 1.8\n"])
 def test_missing_or_garbled_table_fails_the_script(tmp_path, content):
-    if content is not None:
-        (tmp_path / "sequencer.txt").write_text(content)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    result = subprocess.run([sys.executable, "-m", "meas.sequencer"], cwd=root, env=environment,
-                            capture_output=True, text=True)
+    result = post_script.run("meas.sequencer", tmp_path, "sequencer.txt", content)
     assert result.returncode == 1
     assert "failures" not in result.stdout
