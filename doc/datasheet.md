@@ -41,7 +41,7 @@ The count must cover the chain's start-up. After LDO_EN the shaper input crosses
 
 ### Detection
 
-A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2.3 ns or more. Returns up to 1 mA give one edge.
+A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2.3 ns or more. Returns up to 1 mA gave one edge, on the extracted core at tt and in the model at every corner (`make model-sweep`).
 
 ### End of a window
 
@@ -148,7 +148,7 @@ Near the decision point the latch resolves slowly. The time MASK spends between 
 | ff_hot | fall | 232 ps | 1.14 ns | up to 1.4 ps | 186 and 45 ps | 2.60 ns |
 | ff_hot | rise | 983 ps | 0.89 ns | none seen, 0.07 ps by extrapolation | 57 and 69 ps | 2.68 ns |
 
-The figures come from one `make metastability` run at commit af3924a (doc/data/metastability.csv), with amprel_afe extracted from its layout, the bias and the LDO from their schematics, and no mismatch. Each run places one 5 uA return against one edge of STOP_EN. Thirteen bisection steps placed each decision point within 0.37 ps, and returns were then placed 1, 3, 10, 30, 100, 300 and 1000 ps on either side. In that run MASK always came to a rail within 5 ns, and no STOP was shorter than 1 ns. A finer search of eight further returns at the ss_cold rise (`signoff sim corners/metastability.toml metastability`) found STOP pulses of 0.84 ns and 0.98 ns for returns within about 0.02 ps of the decision point, and a MASK transit of 3.27 ns. A window start therefore passes a STOP shorter than 1 ns only for a return inside a band of about 0.02 ps at the slow corner, and the TDC behind the macro must tolerate such a pulse or discard the first nanoseconds after READY rises.
+The figures come from one `make metastability` run at commit af3924a (doc/data/metastability.csv), with amprel_afe extracted from its layout, the bias and the LDO from their schematics, and no mismatch. Each run places one 5 uA return against one edge of STOP_EN. Thirteen bisection steps placed each decision point within 0.37 ps, and returns were then placed 1, 3, 10, 30, 100, 300 and 1000 ps on either side. In that run MASK always came to a rail within 5 ns, and no STOP was shorter than 1 ns. A finer search of eight further returns at the ss_cold rise (`signoff sim corners/metastability.toml metastability`) found STOP pulses of 0.84 ns and 0.98 ns for returns within about 0.02 ps of the decision point, and a MASK transit of 3.27 ns. A window start therefore passes a STOP shorter than 1 ns only for a return inside a band of about 0.02 ps at the slow corner, and the TDC behind the macro must tolerate such a pulse or ignore STOP for the first 5 ns after READY rises.
 
 Not swept: 300 uA returns, mismatch, the corners other than tt, ss_cold and ff_hot, supply ripple, and a rise of STOP_EN after a short low time, when the clear node has not fully charged.
 
