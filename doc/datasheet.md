@@ -127,7 +127,7 @@ The wake testbench writes 37 and then 200, opens a window, sends a 5 uA return 5
 | EN_RANGE fall to READY low | 10.3 (ff_hot) | 11.4 | 12.5 (ss_hot) | ns |
 | STOP low to READY low | 0.4 (ff_hot) | 2.5 | 3.2 (ss_hot) | ns |
 
-The wake testbench ends its window with a 300 uA return whose shaper edge arrives within a few hundred picoseconds of the fall of STOP_EN, near the decision point of the mask latch (see below). That return gave the smallest gap between STOP low and READY low, 0.43 ns at ff_hot, against 2.0 to 3.2 ns at the other corners. The testbench does not record MASK, so the cause has not been traced further.
+The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window times are resolved to about 0.5 ns. At ff_hot MASK, the READY delay line, STOP and READY all fell inside one solver step of 0.45 ns in a diagnostic run of the same deck, which explains the gap of 0.43 ns between STOP low and READY low there, against 2.0 to 3.2 ns at the other corners.
 
 ![STOP delay against return amplitude](datasheet_stop_delay.png)
 

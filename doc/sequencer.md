@@ -82,4 +82,4 @@ The CI run on a clean clone at commit 2d675d6 gave 0 failures in 250 cases of th
 | ff_cold | 201.7 cycles | 9.17 ns | 11.15 ns | 1.98 ns | 2.65 ns | 0.120 uA |
 | ff_hot | 201.7 cycles | 9.86 ns | 10.29 ns | 0.43 ns | 2.70 ns | 0.419 uA |
 
-At ff_hot READY fell only 0.43 ns after STOP, against 2.0 to 3.2 ns at the other corners. The last return's shaper edge there arrives near the decision point of the mask latch at the fall of STOP_EN (datasheet, section on metastability). The wake testbench does not record MASK, so the cause has not been traced further.
+At ff_hot READY fell only 0.43 ns after STOP, against 2.0 to 3.2 ns at the other corners. A diagnostic run of the same deck that also saved MASK and the delay line showed MASK, the delay line, STOP and READY all falling inside one solver step of 0.45 ns. The wake testbench resolves the end of a window to about 0.5 ns (doc/notes/wake-time-step-at-window-end.md).
