@@ -250,7 +250,8 @@ def run(command, folder, log, expect=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=SEED)
-    parser.add_argument("--model", default=str(ROOT / "model" / "amprel.va"), help="Verilog-A source of the chain")
+    parser.add_argument("--model", default=str(ROOT / "build" / "model" / "amprel.osdi"),
+                        help="chain model compiled by make model")
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "amprel_sequencer.sv"))
     arguments = parser.parse_args()
 
@@ -262,7 +263,7 @@ def main():
 
     stimulus = Stimulus(arguments.seed)
     scenario(stimulus)
-    (folder / "sequencer.sp").write_text(deck(stimulus, folder / "sequencer.vvp", folder / "amprel.osdi"))
+    (folder / "sequencer.sp").write_text(deck(stimulus, folder / "sequencer.vvp", model))
 
     try:
         for needed in (model, rtl, kit / "sky130_fd_sc_hd.v"):
@@ -270,7 +271,6 @@ def main():
                 raise RuntimeError(f"missing {needed}")
         run(ICARUS + ["-o", "sequencer.vvp", str(ROOT / "bench" / "sequencer_cosim.sv"), str(rtl),
                       str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v")], folder, "iverilog.log")
-        run(["openvaf", str(model), "-o", "amprel.osdi"], folder, "openvaf.log")
         (folder / "sequencer.txt").unlink(missing_ok=True)
         run(["ngspice", "-b", "sequencer.sp"], folder, "ngspice.log", expect="amprel_sequencer_cosim running")
         table = sequencer.distinct(waves.read_table(folder / "sequencer.txt"))

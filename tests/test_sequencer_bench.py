@@ -75,7 +75,7 @@ def test_returns_are_apart_and_two_close_returns_are_refused():
 def test_broken_or_missing_source_fails_the_script(tmp_path, argument):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken(\n")
-    source = broken if argument == "--rtl" else tmp_path / "missing.va"
+    source = broken if argument == "--rtl" else tmp_path / "missing.osdi"
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT), argument, str(source)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
