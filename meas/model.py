@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas import edges, spectrum, waves
+from meas import edges, pulse, spectrum, waves
 
 FIT_BAND_HZ = (3e5, 1e9)
 NOISE_BAND_HZ = (1e6, 1e9)
@@ -190,17 +190,10 @@ def fit_expansion(time, shaper, model_time, linear, rest, limit):
 
 def find_returns(time, current):
     """Start, half-height time and peak of each return, in order; none may be cut by an end of the run."""
-    active = current > ACTIVE_A
-    starts = np.nonzero(active[1:] & ~active[:-1])[0] + 1
-    ends = np.nonzero(~active[1:] & active[:-1])[0] + 1
-    if len(starts) == 0 or active[0] or len(starts) != len(ends):
+    found = pulse.find_pulses(time, current, ACTIVE_A)
+    if not found:
         raise waves.WaveError("no whole return in the run")
-    found = []
-    for start, end in zip(starts, ends):
-        peak = float(current[start:end].max())
-        half = edges.rising_edges(time[start - 1:end], current[start - 1:end], 0.5 * peak, 0.25 * peak)
-        found.append((float(time[start - 1]), float(half[0]), peak))
-    return found
+    return [(float(start), float(half), float(peak)) for start, half, peak in found]
 
 
 def return_edges(time, current, stop, shaper, swing, level):

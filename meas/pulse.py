@@ -7,9 +7,9 @@ from meas import edges, waves
 AMPLITUDES = {"1u5": 1.5e-6, "5u": 5e-6, "300u": 300e-6}
 
 
-def find_pulses(time, current):
+def find_pulses(time, current, active_level=0.2e-6):
     """Start, half-height time and peak of each input pulse, in order."""
-    active = current > 0.2e-6
+    active = current > active_level
     starts = np.nonzero(active[1:] & ~active[:-1])[0] + 1
     ends = np.nonzero(~active[1:] & active[:-1])[0] + 1
     if active[0] or len(starts) != len(ends):
