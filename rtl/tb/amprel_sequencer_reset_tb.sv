@@ -53,6 +53,14 @@ module amprel_sequencer_reset_tb;
         #(PERIOD / 4);
     endtask
 
+    task automatic release_reset(input string phase);
+        rst_n = '1;
+        en_range = '0;
+        wake_load = '0;
+        cycles(3);
+        check(phase);
+    endtask
+
     // Inputs stay unknown for the first nanosecond, as at power-up, and every later change is a
     // real edge, so the edge-triggered clears of the RTL see it as the flip-flops would.
     initial begin
@@ -66,11 +74,7 @@ module amprel_sequencer_reset_tb;
         check("in the power-up reset");
 
         // release, then bring cases 3 to 5 into their state
-        rst_n = '1;
-        en_range = '0;
-        wake_load = '0;
-        cycles(3);
-        check("after the power-up reset");
+        release_reset("after the power-up reset");
         wake_load[3] = 1'b1;
         cycles(6);
         wake_load = '0;
@@ -95,11 +99,7 @@ module amprel_sequencer_reset_tb;
         rst_n = '0;
         cycles(3);
         check("in the second reset");
-        rst_n = '1;
-        en_range = '0;
-        wake_load = '0;
-        cycles(3);
-        check("after the second reset");
+        release_reset("after the second reset");
 
         $display("checks = %0d", checks);
         $display("high_outputs = %0d", high_outputs);
