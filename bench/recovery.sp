@@ -1,0 +1,54 @@
+* amprel_rx recovery: a 5 uA return after 300 uA and 1 mA returns, and returns of 5 and 10 mA
+.include ../cells/amprel_rx.spice
+.include fixtures.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies
+vdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 0.2
+vbench vbench 0 {vdd}
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* reset released, enables held high
+xrst vbench rst_n vbench driver
+xldo_en vbench ldo_en vbench driver
+xstop_en vbench stop_en vbench driver
+
+* returns: 0.5 ns edges, 2.5 ns at half height, the gap counted from start to start
+* Every case starts 200 ns after the last, and the cases that need a settled chain
+* come first. The 20 ns pairs and the 10 mA return are the stretch cases.
+.param gap=30n short=20n
+iin 0 apd_source pwl(0 0
++ 40n 0 40.5n 5u 42.5n 5u 43n 0
++ 240n 0 240.5n 300u 242.5n 300u 243n 0
++ {240n + gap} 0 {240.5n + gap} 5u {242.5n + gap} 5u {243n + gap} 0
++ 440n 0 440.5n 1m 442.5n 1m 443n 0
++ {440n + gap} 0 {440.5n + gap} 5u {442.5n + gap} 5u {443n + gap} 0
++ 640n 0 640.5n 5m 642.5n 5m 643n 0
++ 840n 0 840.5n 300u 842.5n 300u 843n 0
++ {840n + short} 0 {840.5n + short} 5u {842.5n + short} 5u {843n + short} 0
++ 1040n 0 1040.5n 1m 1042.5n 1m 1043n 0
++ {1040n + short} 0 {1040.5n + short} 5u {1042.5n + short} 5u {1043n + short} 0
++ 1240n 0 1240.5n 10m 1242.5n 10m 1243n 0)
+vreturn apd_source apd 0
+xbump apd in apd_bump
+
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xtdc stop vbench tdc_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(stop) i(vreturn) v(in) v(xdut.vldo) v(xdut.xafe.g2_out)
+tran 0.1n 1400n
+let vdd = v(vdd)
+let stop = v(stop)
+let iin = i(vreturn)
+let vin = v(in)
+let vldo = v(xdut.vldo)
+let g2_out = v(xdut.xafe.g2_out)
+wrdata recovery.txt vdd stop iin vin vldo g2_out
+.endc
+.end
