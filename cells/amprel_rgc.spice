@@ -33,8 +33,20 @@ Xrfilt7 filt6 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=22.8
 Xcfilt NBF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * input clamp
-* Off while GB sits above IN. A large return drives GB low through the booster,
-* which turns this device on and holds IN below 0.9 V at 300 uA.
-Xclamp VSS GB IN IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The clamp current is mirrored fifteen times into IN, so IN stays near 1.4 V at 5 mA
+* where the plain pmos let it reach 8 V and overstress the booster's gate.
+* Off while GB sits above IN; a large return drives GB low through the booster
+Xclamp clg GB IN IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Turns on once GB has fallen about 0.3 V, so the clamp holds on until IN is back near
+* rest and the common-gate device is off for about 1 ns after a return instead of 2.
+* Its leakage at ff_hot, with GB 0.3 V below VLDO, is taken by the dead-zone sink.
+Xtp clg GB VLDO VLDO sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dead zone, a quarter of the bias diode
+Xdz clg NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror of 1 to 15, so IN stays below 1.95 V up to 10 mA at ss_hot. A larger ratio
+* pulls IN below its rest at the end of a 1 mA return at tt.
+Xcd clg clg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drawn as six fingers
+Xcl IN clg VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 .ends

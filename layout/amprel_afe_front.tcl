@@ -97,12 +97,69 @@ set yRow 3.6
 set ringLeft 1.785
 set yRing 2.7
 
-# input clamp, body and n-well on IN
-lassign [place xclamp pfet_01v8_lvt 2.4 $yRow w 10 l 0.35 nf 1 m 1 guard 1 topc 1 botc 0] xClamp yClamp
 set yIn [expr {$yRow + 3.4}]
+
+# clamp mirror output, six fingers: odd strips on IN, even strips on VSS
+# The gate contacts alternate between the two ends, so a bar at each end and a spine
+# on the right side (clg) join them. The drains and sources land on wide met2 plates
+# because it sinks up to 10 mA.
+set clFingers 6
+lassign [place xcl nfet_01v8 2.4 $yRow w 5 l 0.15 nf $clFingers m 1 guard 1] xCl yCl
+set clHalf [expr {0.24 * $clFingers}]
+set xClg [expr {$xCl + $clHalf + 0.595}]
+rect m1 [expr {$xCl - $clHalf + 0.095}] [expr {$yCl - 2.89}] [expr {$xClg + 0.15}] [expr {$yCl - 2.66}]
+rect m1 [expr {$xCl - $clHalf + 0.575}] [expr {$yCl + 2.66}] [expr {$xClg + 0.15}] [expr {$yCl + 2.89}]
+for {set i 0} {$i <= $clFingers} {incr i} {
+    set x [expr {$xCl - $clHalf + 0.48 * $i}]
+    if {$i % 2} {
+        via via1 $x [expr {$yCl + 1.0}] 0 2.4
+    } else {
+        via via1 $x [expr {$yCl - 1.55}] 0 1.6
+    }
+}
+rect m2 [expr {$xCl - $clHalf - 0.13}] 0 [expr {$xCl + $clHalf + 0.13}] [expr {$yCl - 0.75}]
+rect m2 0 [expr {$yIn - 0.2}] [expr {$xCl + $clHalf - 0.22}] [expr {$yCl + 2.35}]
+
+# input clamp, body and n-well on IN, drain on clg
+lassign [place xclamp pfet_01v8_lvt [expr {[right xcl] + 0.5}] $yRow w 10 l 0.35 nf 1 m 1 guard 1 topc 1 botc 0] xClamp yClamp
 rect li [expr {$xClamp - 0.85}] [expr {$yClamp - 0.2}] [expr {$xClamp - 0.3}] [expr {$yClamp + 0.2}]
 via via1 [expr {$xClamp - 0.32}] $yIn
-rect m1 [expr {$xClamp + 0.205}] 1.5 [expr {$xClamp + 0.435}] [expr {$yClamp - 5.0}]
+set yClg [expr {$yCl + 2.775}]
+via via1 $xClg $yClg
+via via1 [expr {$xClamp + 0.32}] $yClg
+wire m2 0.3 $xClg $yClg [expr {$xClamp + 0.32}] $yClg
+
+# mirror diode
+lassign [place xcd nfet_01v8 2.4 [expr {[top xcl] + 0.5}] w 2 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0] xCd yCd
+rect li [expr {$xCd - 0.85}] [expr {$yCd - 0.2}] [expr {$xCd - 0.2}] [expr {$yCd + 0.2}]
+rect m1 [expr {$xCd + 0.105}] [expr {$yCd + 0.845}] [expr {$xCd + 0.335}] [expr {$yCd + 1.235}]
+rect m1 [expr {$xCd - 0.145}] [expr {$yCd + 1.005}] [expr {$xClg + 0.15}] [expr {$yCd + 1.235}]
+
+# dead-zone sink, gate on NB
+lassign [place xdz nfet_01v8 2.4 [expr {[top xcd] + 0.5}] w 1 l 2 nf 1 m 1 guard 1 topc 1 botc 0] xDz yDz
+rect li [expr {$xDz - 1.78}] [expr {$yDz - 0.2}] [expr {$xDz - 1.1}] [expr {$yDz + 0.2}]
+rect m1 [expr {$xDz + 1.03}] [expr {$yDz - 0.655}] [expr {$xClg + 0.15}] [expr {$yDz + 0.345}]
+
+# VSS up the left side, into the rings of the mirror devices
+set xVss [expr {$xCl - $clHalf - 0.57}]
+foreach {y h} [list $yCl 6.0 $yCd 2.8 $yDz 1.8] {
+    via mcon $xVss $y 0.17 $h
+}
+rect m1 [expr {$xVss - 0.115}] 1.5 [expr {$xVss + 0.115}] [expr {$yDz + 1.0}]
+
+# clg spine
+rect m1 [expr {$xClg - 0.15}] [expr {$yCl - 2.89}] [expr {$xClg + 0.15}] [expr {$yDz + 0.345}]
+
+# turn-on device, gate on GB
+# Its n-well is on VLDO and the clamp's on IN, so it sits 1.27 um or more above the clamp.
+lassign [place xtp pfet_01v8 [expr {[right xdz] + 0.415}] [expr {[top xclamp] + 1.76}] w 1 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1] xTp yTp
+rect li [expr {$xTp + 0.2}] [expr {$yTp - 0.2}] [expr {$xTp + 0.8}] [expr {$yTp + 0.2}]
+rect m1 [expr {$xTp + 0.105}] $yTp [expr {$xTp + 0.335}] [expr {$yTp + 0.9}]
+wire m1 0.3 [expr {$xTp + 0.22}] [expr {$yTp + 0.9}] [expr {$xTp + 0.22}] [expr {$height - 1.0}]
+via via1 [expr {$xTp - 0.22}] [expr {$yTp + 0.38}]
+via via1 $xClg $yDz
+wire m2 0.3 [expr {$xTp - 0.22}] [expr {$yTp + 0.38}] $xClg [expr {$yTp + 0.38}]
+wire m2 0.3 $xClg [expr {$yTp + 0.38}] $xClg $yDz
 
 # input sink, gate on NBF
 lassign [place xsink nfet_01v8 [expr {[right xclamp] + 0.5}] $yRow w 16 l 2 nf 1 m 1 guard 1 topc 1 botc 0] xSink ySink
@@ -134,14 +191,14 @@ lassign [place xcg nfet_01v8_lvt [expr {[right xbst] + 1.1}] $yRow w 8 l 0.35 nf
 via via1 [expr {$xCg - 0.32}] $yIn
 rect li [expr {$xCg - 0.3}] $yRing [expr {$xCg + 0.3}] [expr {$yCg - 4.65}]
 
-# GB: clamp gate, booster drains, common-gate gate, booster load
+# GB: clamp and turn-on gates, booster drains, common-gate gate, booster load
 set yGb [expr {[top xclamp] + 0.8}]
-foreach {x y} [list $xClamp [expr {$yClamp + 5.14}] $xCg [expr {$yCg + 4.12}]] {
+foreach {x y} [list $xClamp [expr {$yClamp + 5.14}] $xCg [expr {$yCg + 4.12}] $xTp [expr {$yTp - 0.64}]] {
     via via1 $x $y
     wire m2 0.3 $x $y $x $yGb
 }
 wire m2 0.3 $xBstOut $yBstGb $xBstOut $yGb
-wire m2 0.4 $xClamp $yGb $xCg $yGb
+wire m2 0.4 [expr {min($xClamp, $xTp)}] $yGb $xCg $yGb
 lassign [place xrb res_high_po_0p35 [expr {$xBst + 1.0}] [expr {$yGb + 0.6}] w 0.35 l 1.04 nx 1 snake 0 guard 0] xRb yRb
 via via1 $xRb [expr {$yRb - 2.3}]
 wire m2 0.3 $xRb [expr {$yRb - 2.3}] $xRb $yGb
@@ -161,6 +218,14 @@ via via1 $xNb [expr {$yFiltLow + 0.9}]
 via via2 $xNb [expr {$yFiltLow + 0.1}]
 rect m2 [expr {$xNb - 0.15}] [expr {$yFiltLow - 0.1}] [expr {$xNb + 0.15}] [expr {$yFiltLow + 1.05}]
 rect m3 [expr {$xNb - 0.3}] 0 [expr {$xNb + 0.3}] [expr {$yFiltLow + 0.3}]
+
+# NB to the dead-zone gate
+set yNbDz [expr {[top xdz] + 0.3}]
+via via1 [expr {$xDz - 0.2}] [expr {$yDz + 0.62}]
+via via2 [expr {$xDz - 0.2}] $yNbDz
+wire m2 0.3 [expr {$xDz - 0.2}] [expr {$yDz + 0.62}] [expr {$xDz - 0.2}] $yNbDz
+wire m3 0.3 [expr {$xDz - 0.2}] $yNbDz $xNb $yNbDz
+wire m3 0.3 $xNb $yFiltLow $xNb $yNbDz
 
 # bias filter capacitor, top plate on NBF, bottom plate on VSS
 set yMim 8.9

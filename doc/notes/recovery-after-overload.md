@@ -1,0 +1,24 @@
+# Recovery after an overload
+
+At the release, a 5 uA return 20 to 30 ns after a 300 uA return gave no STOP at most corners, and IN reached 8.4 V for 5 mA at tt. A return that drives the RGC output to VLDO for a few nanoseconds pushes about 0.2 V across gain 1's input resistor, and gain 1's output to VSS pushes about 0.3 V across gain 2's. Both coupling capacitors take that charge and give it back through the input resistors with about 50 ns, so the shaper input rests up to 170 mV low 30 ns later and the next return must climb further to the trip point. A diagnostic deck at tt and ff_hot with VLDO from an ideal source gave the same offset, so the supply dip is not the cause.
+
+Even a 5 uA return alone leaves the shaper input 16 to 19 mV low 30 ns after it (extracted core of the release, recovery testbench), because that is the linear tail of the two high-pass sections. The recovery target of 20 mV at 30 ns after a 1 mA return therefore needs the overload to leave no more charge on the coupling capacitors than a 5 uA return does.
+
+Every figure below is the shaper input against its rest level 30 ns after the start of a 1 mA return, from a copy of the recovery testbench that also printed the inner nodes. The first four ran on the schematic at tt, ss_cold and ff_hot, and the last on the extracted core at the five corners (recovery testbench).
+
+| Attempt | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|
+| Release, extracted | -165 mV | -126 mV | -168 mV | |
+| 1. Clamp current mirrored 1 to 10 into IN | -116 mV | -80 mV | -151 mV | IN 1.5 V at 5 mA, overload 2 ns shorter |
+| 2. Attempt 1 and a branch that sinks the input sink's current from the RGC output while the clamp conducts | -25 mV | +5 mV | -95 mV | two STOP edges for the 1 mA return at ss_cold |
+| 3. Attempt 2 with the clamp also turned on by GB falling | +109 mV | +95 mV | +42 mV | IN and the RGC output pulled below rest, two STOP edges at tt and ss_cold, a 0.89 ns STOP at 5 mA |
+| 4. Attempt 1 with Cc1 doubled | -92 mV | -59 mV | -131 mV | 2 dB less offset for four times the area |
+| 5. Attempt 1 turned on by GB falling, with a dead zone, mirror 1 to 15, extracted | 20.3 mV | 25.2 mV | 42.5 mV | kept, 10.8 mV at ss_hot and 34.4 mV at ff_cold |
+
+The branch of attempt 2 holds the RGC output near rest only while the clamp conducts. The clamp lets go while IN is still above its rest, the common-gate device is still off, and the output rises again for about 2 ns, which the shaper sees as a second return. Attempt 3 holds the branch on until IN is back, but the branch and the common-gate device then both pull the output, and the chain swings the other way.
+
+The design keeps attempt 5. A low-threshold pfet turned on by GB (Xtp) feeds the clamp's mirror, so the clamp holds IN down until it is back near its rest and the common-gate device is off for about 1 ns less after a return. At ff_hot GB rests 0.3 V below VLDO, and Xtp alone leaked about 1.8 uA into the mirror, 18 uA into IN once mirrored, which raised the input noise from 192 to 207 nA on the schematic. A sink of a quarter of the bias current on clg (Xdz) takes that leakage, and the noise was back to 193 nA. A high-threshold pfet in its place leaked nothing but turned on too late, and the 300 uA pair came 0.26 ns late at ff_hot. A mirror ratio of 1 to 22 (w=45) gave -30 mV at ff_cold and ff_hot on the schematic but +39 mV at tt, because it pulls IN below rest at the end of the return.
+
+With attempt 5 on the extracted core, every 5 uA return 30 ns after a 300 uA or 1 mA return gives one STOP of 2.0 ns or more, at most 0.27 ns later than alone (300 uA, ff_cold). The 1 mA return itself leaves the RGC output about 0.19 V below rest for a few nanoseconds after the clamp lets go, which returns part of Cc1's charge, so the 1 mA pair recovers better than the 300 uA pair. The 20 mV target is met at ss_hot only.
+
+The remaining offset would need a baseline restorer that acts within about 1 mV at gain 1's input, because gain 1 and gain 2 multiply it by about 17 at the shaper input. A one-sided device across an input resistor turns on only at its threshold voltage, and one biased near threshold carries a standing current that gain 2's summing node would add to the threshold offset. Such a restorer is not part of the present design.
