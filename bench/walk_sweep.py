@@ -1,0 +1,279 @@
+"""STOP delay and width of the extracted core against return amplitude, and the walk correction drawn from them."""
+
+import csv
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+REFERENCE = "tt"
+RESIDUAL_UA = (5.0, 1000.0)
+COLUMNS = ["corner", "amplitude_ua", "edges", "delay_ns", "width_ns"]
+SCALES = {"m": 1e3, "u": 1.0, "n": 1e-3}
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+BEGIN = "<!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->"
+END = "<!-- end of walk tables -->"
+
+
+def amplitude_ua(text):
+    """A SPICE current such as 1.5m or 300u, in uA."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([mun]?)", text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not an amplitude")
+    value = float(match.group(1)) * SCALES.get(match.group(2), 1e6)
+    if value <= 0:
+        raise ValueError(f"{text!r} is not a positive amplitude")
+    return value
+
+
+def read_figures(path):
+    """Every 'name = number' line of a post log; any other line fails."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+
+    figures = {}
+    for line in filter(str.strip, lines):
+        match = FIGURE.match(line.strip())
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: unparsed line {line.strip()!r}")
+        figures[match.group(1)] = value
+
+    missing = [name for name in ("amplitude_ua", "edges") if name not in figures]
+    if missing:
+        raise ValueError(f"{path} printed no {' or '.join(missing)}")
+    if ("delay_ns" in figures) != ("width_ns" in figures):
+        raise ValueError(f"{path} printed a delay or a width alone")
+    return figures
+
+
+def collect(runs, amplitudes, corners=CORNERS):
+    """One row for each corner and amplitude, from the post log of every run of the walk bench."""
+    folder = pathlib.Path(runs) / "spec" / "walk"
+    found = {corner: [] for corner in corners}
+    for run in sorted(folder.glob("*")):
+        corner = next((name for name in corners if run.name.startswith(f"{name}_amplitude_")), None)
+        if corner is None:
+            raise ValueError(f"{run} is a run of none of the corners {', '.join(corners)}")
+        found[corner].append(read_figures(run / "post.log"))
+
+    rows = []
+    for corner in corners:
+        if len(found[corner]) != len(amplitudes):
+            raise ValueError(f"{folder} holds {len(found[corner])} runs at {corner}, not {len(amplitudes)}")
+        for amplitude in sorted(amplitudes):
+            matches = [figures for figures in found[corner] if abs(figures["amplitude_ua"] / amplitude - 1) < 0.01]
+            if len(matches) != 1:
+                raise ValueError(f"{folder} holds {len(matches)} runs of {amplitude:g} uA at {corner}")
+            figures = matches[0]
+            rows.append([corner, f"{amplitude:.4g}", str(int(figures["edges"])),
+                         *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns"))])
+    return rows
+
+
+def write_sweep(rows, output, command):
+    with open(output, "w", newline="") as handle:
+        handle.write(f"# {command}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        writer.writerows(rows)
+
+
+def read_sweep(path, corners=CORNERS):
+    """Amplitude, edges, delay and width of each corner as arrays in rising amplitude, NaN where no STOP was measured."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    reader = csv.reader(lines)
+    if next(reader, None) != COLUMNS:
+        raise ValueError(f"{path} does not have the columns {','.join(COLUMNS)}")
+
+    sweep = {corner: [] for corner in corners}
+    for row in reader:
+        if len(row) != len(COLUMNS) or row[0] not in sweep:
+            raise ValueError(f"{path}: unparsed row {','.join(row)}")
+        try:
+            values = [float(row[1]), int(row[2]), *(float(cell) if cell else math.nan for cell in row[3:])]
+        except ValueError as error:
+            raise ValueError(f"{path}: unparsed row {','.join(row)}") from error
+        if np.isnan(values[2]) != np.isnan(values[3]):
+            raise ValueError(f"{path}: a delay or a width alone in row {','.join(row)}")
+        sweep[row[0]].append(values)
+
+    tables = {}
+    for corner, values in sweep.items():
+        if not values:
+            raise ValueError(f"{path} has no rows at {corner}")
+        values = np.array(sorted(values))
+        if np.any(np.diff(values[:, 0]) <= 0):
+            raise ValueError(f"{path} repeats an amplitude at {corner}")
+        tables[corner] = {"amplitude": values[:, 0], "edges": values[:, 1].astype(int),
+                          "delay": values[:, 2], "width": values[:, 3]}
+    amplitudes = {tuple(table["amplitude"]) for table in tables.values()}
+    if len(amplitudes) != 1:
+        raise ValueError(f"{path} has other amplitudes at some corners")
+    return tables
+
+
+def single(table):
+    return (table["edges"] == 1) & ~np.isnan(table["delay"])
+
+
+def not_rising(table):
+    """Amplitudes with one STOP edge whose width is not above the width of every lower such amplitude."""
+    keep = single(table)
+    widths = table["width"][keep]
+    previous = np.maximum.accumulate(np.concatenate([[-np.inf], widths[:-1]]))
+    return table["amplitude"][keep][widths <= previous]
+
+
+def corrected(delay, width, table_width, table_delay):
+    """Delay less the table's delay at the same width, or a reason why the table cannot give it."""
+    if len(table_width) < 2:
+        return "table too short"
+    if np.any(np.diff(table_width) <= 0):
+        return "width does not rise"
+    if width < table_width[0] or width > table_width[-1]:
+        return "width outside the table"
+    return delay - float(np.interp(width, table_width, table_delay))
+
+
+def spread(errors):
+    reasons = [error for error in errors if isinstance(error, str)]
+    return reasons[0] if reasons else float(np.ptp(errors))
+
+
+def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
+    """Per corner: amplitudes without one STOP edge, amplitudes where the width does not rise, and the
+    peak-to-peak walk over the span before correction, with the corner's own table and with the reference's."""
+    figures = {}
+    for corner, table in tables.items():
+        keep = single(table)
+        inside = (table["amplitude"] >= span[0]) & (table["amplitude"] <= span[1])
+        entry = {"no_single": table["amplitude"][~keep], "not_rising": not_rising(table)}
+        if not np.all(keep[inside]):
+            entry.update(walk="no single STOP edge", own="no single STOP edge", reference="no single STOP edge")
+            figures[corner] = entry
+            continue
+
+        entry["walk"] = float(np.ptp(table["delay"][inside]))
+
+        # each amplitude against its own corner's table without that amplitude, since at its own
+        # entry the table returns the delay exactly and the residual would read zero
+        own = []
+        for index in np.nonzero(inside)[0]:
+            others = keep.copy()
+            others[index] = False
+            own.append(corrected(table["delay"][index], table["width"][index],
+                                 table["width"][others], table["delay"][others]))
+        entry["own"] = spread(own)
+
+        if corner == reference:
+            entry["reference"] = entry["own"]
+        else:
+            base = tables[reference]
+            base_keep = single(base)
+            entry["reference"] = spread([corrected(table["delay"][index], table["width"][index],
+                                                   base["width"][base_keep], base["delay"][base_keep])
+                                         for index in np.nonzero(inside)[0]])
+        figures[corner] = entry
+    return figures
+
+
+def shortest(tables):
+    """Shortest STOP width of the sweep, with its corner and amplitude."""
+    found = []
+    for corner, table in tables.items():
+        keep = single(table)
+        if np.any(keep):
+            index = int(np.argmin(table["width"][keep]))
+            found.append((float(table["width"][keep][index]), corner, float(table["amplitude"][keep][index])))
+    if not found:
+        raise ValueError("no amplitude gave one STOP edge at any corner")
+    return min(found)
+
+
+def amplitude_text(values):
+    words = [f"{value / 1000:g} mA" if value >= 1000 else f"{value:g} uA" for value in values]
+    return ", ".join(words) if words else "none"
+
+
+def figure_text(value):
+    return value if isinstance(value, str) else f"{value:.3f}"
+
+
+def markdown(tables, figures, reference=REFERENCE, span=RESIDUAL_UA):
+    corners = list(tables)
+    lines = ["| Amplitude | " + " | ".join(f"{corner} width (ns) | {corner} delay (ns)" for corner in corners) + " |",
+             "|---" * (1 + 2 * len(corners)) + "|"]
+    for index, amplitude in enumerate(tables[corners[0]]["amplitude"]):
+        cells = []
+        for corner in corners:
+            table = tables[corner]
+            if single(table)[index]:
+                cells += [f"{table['width'][index]:.3f}", f"{table['delay'][index]:.3f}"]
+            else:
+                cells += [f"{table['edges'][index]} edges", ""]
+        lines.append(f"| {amplitude_text([amplitude])} | " + " | ".join(cells) + " |")
+
+    low, high = amplitude_text(span[:1]), amplitude_text(span[1:])
+    lines += ["", f"| Corner | Walk, {low} to {high} (ns) | Residual, own table (ns) | Residual, {reference} table (ns) "
+              "| No single STOP edge | Width does not rise |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        entry = figures[corner]
+        lines.append(f"| {corner} | {figure_text(entry['walk'])} | {figure_text(entry['own'])} | "
+                     f"{figure_text(entry['reference'])} | {amplitude_text(entry['no_single'])} | "
+                     f"{amplitude_text(entry['not_rising'])} |")
+
+    width, corner, amplitude = shortest(tables)
+    lines += ["", f"The shortest STOP of the sweep was {width:.3f} ns wide, for {amplitude_text([amplitude])} at {corner}."]
+
+    falling = [f"{corner} ({amplitude_text(figures[corner]['not_rising'])})"
+               for corner in corners if figures[corner]["not_rising"].size]
+    if falling:
+        lines += ["", f"The width does not rise with amplitude at {', '.join(falling)}, "
+                  "so the table is ambiguous there."]
+    else:
+        lines += ["", "At every corner the width rises with amplitude from the lowest amplitude "
+                  f"that gave one STOP edge up to {amplitude_text(tables[corners[0]]['amplitude'][-1:])}."]
+    return "\n".join(lines)
+
+
+def replace_block(document, block):
+    text = pathlib.Path(document).read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ValueError(f"{document} must hold the walk table markers once each")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    pathlib.Path(document).write_text(f"{head}{BEGIN}\n{block}\n{END}{tail}")
+
+
+def main():
+    command = "make walk-sweep: " + " ".join(sys.argv[1:])
+    if len(sys.argv) == 5 and sys.argv[1] == "collect":
+        amplitudes = [amplitude_ua(word) for word in sys.argv[3].split(",")]
+        write_sweep(collect(sys.argv[2], amplitudes), sys.argv[4], command)
+    elif len(sys.argv) == 4 and sys.argv[1] == "tables":
+        tables = read_sweep(sys.argv[2])
+        replace_block(sys.argv[3], markdown(tables, walk_figures(tables)))
+    else:
+        sys.exit("usage: walk_sweep collect RUNS AMPLITUDES OUTPUT | tables SWEEP DATASHEET")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError) as error:
+        print(f"walk_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
