@@ -104,7 +104,7 @@ class Stimulus:
         self.now = self.reset(self.now + self.uniform(20e-9, 60e-9)) + 60e-9
 
     # ranging window
-    def window(self, cut=None, reset=None, end_amplitude=5e-6, gap=None):
+    def window(self, cut=None, reset=None, end_amplitude=5e-6, gap=None, restart=None):
         start = self.now + self.uniform(0, PERIOD)
         self.set("en_range", start, 1)
         began = start
@@ -125,6 +125,16 @@ class Stimulus:
                 at = ready + self.uniform(90e-9, 140e-9)
                 self.returns_between(ready + 40e-9, at - 40e-9)
                 began = self.reset(at)
+                ready = self.ready_estimate(began)
+                self.settling_return(began, ready)
+                self.add_return(ready + self.uniform(-6e-9, 3e-9), 5e-6)
+            if restart is not None:
+                # EN_RANGE drops for a short gap and rises again, with a return just after the gap
+                at = ready + self.uniform(55e-9, 65e-9)
+                self.set("en_range", at, 0)
+                began = at + restart
+                self.set("en_range", began, 1)
+                self.add_return(began + self.uniform(2e-9, 6e-9), 5e-6)
                 ready = self.ready_estimate(began)
                 self.settling_return(began, ready)
                 self.add_return(ready + self.uniform(-6e-9, 3e-9), 5e-6)
@@ -176,6 +186,12 @@ def scenario(stimulus):
     stimulus.window()
     for _ in range(RANDOM_WINDOWS):
         random_window(stimulus)
+    stimulus.write(200)
+    stimulus.window(restart=stimulus.uniform(0.8e-9, 1.2e-9))
+    # READY falls 0.8 ns after EN_RANGE here, so this gap ends before it
+    stimulus.window(restart=stimulus.uniform(0.5e-9, 0.7e-9))
+    stimulus.write(255)
+    stimulus.window(restart=stimulus.uniform(5e-9, 7e-9), end_amplitude=300e-6)
 
 
 def random_window(stimulus):

@@ -13,6 +13,7 @@ CUT = 0.2e-9
 MATCH = 1e-9
 READY_LOW = 40e-9
 UNKNOWN = 1e-9
+SKEW = 0.2e-9
 RUNT_MARGIN = 0.3e-9
 RETURN_LEVEL = 0.5e-6
 STRONG_RETURN = 4e-6
@@ -23,8 +24,8 @@ RECOVERY = 300e-9
 
 NAMES = ("vdd", "clk", "rst_n", "en_range", "wake_load", "wake_code", "ldo_en", "stop_en", "mask", "ready",
          "stop", "iret", "ldo_en_ref", "mask_ref", "stop_ref")
-KINDS = ("count", "ready_time", "ready_unsettled", "ready_held", "stop_not_ready", "ready_fall_in_stop",
-         "stop_cut", "stop_stray", "return_missed", "unknown")
+KINDS = ("count", "ready_time", "ready_unsettled", "ready_held", "ldo_time", "ldo_off_in_ready", "stop_not_ready",
+         "ready_fall_in_stop", "stop_cut", "stop_stray", "return_missed", "unknown")
 
 
 def spans(time, value, level):
@@ -210,33 +211,58 @@ class Run:
         matched = matched or candidates
 
         # READY, with the mask once the count has ended and the chain has settled
-        if not self.high("ready", start):
-            readies = rises(self.time, self.stretch["ready"])
-            readies = readies[(readies >= start) & (readies <= end + EARLY)]
-            kept_on = self.high("ldo_en", start)
-            turned_on = rises(self.time, self.stretch["ldo_en"])
-            turned_on = turned_on[turned_on <= start]
-            reference = whole(self.time, self.stretch["stop_ref"])
-            opens = {}
-            for count, shift in matched:
-                if kept_on and len(turned_on):
-                    settled = float(turned_on[-1]) + settle
-                else:
-                    settled = self.edge(start, following, 2 - shift) + settle
-                opening = max(expected[(count, shift)], settled)
-                opens[(count, shift, 0)] = opening
-                # a return in progress holds the latch until the shaper is idle again
-                busy = (reference[:, 0] - MATCH <= opening) & (opening <= reference[:, 1])
-                for index, finish in enumerate(reference[busy, 1], 1):
-                    opens[(count, shift, index)] = float(finish)
+        # a window that starts again while READY is still high must first see READY fall
+        released = self.first_low("ready", start)
+        readies = rises(self.time, self.stretch["ready"])
+        readies = readies[(readies >= released) & (readies <= end + EARLY)]
+        # LDO_EN held high by READY through the second edge leaves the chain settled
+        kept_on = lowest(self.time, self.signal["ldo_en"], start, self.edge(start, following, 2) + LATE) >= self.level
+        turned_on = rises(self.time, self.stretch["ldo_en"])
+        turned_on = turned_on[turned_on <= start]
+        reference = whole(self.time, self.stretch["stop_ref"])
+        opens = {}
+        for count, shift in matched:
+            if kept_on and len(turned_on):
+                settled = float(turned_on[-1]) + settle
+            else:
+                settled = self.edge(start, following, 2 - shift) + settle
+            opening = max(expected[(count, shift)], settled)
+            opens[(count, shift, 0)] = opening
+            # a return in progress holds the latch until the shaper is idle again
+            busy = (reference[:, 0] - MATCH <= opening) & (opening <= reference[:, 1])
+            for index, finish in enumerate(reference[busy, 1], 1):
+                opens[(count, shift, index)] = float(finish)
+        if released > min(min(opens.values()) - EARLY, end + READY_LOW):
+            judged = True
+            self.failures["ready_held"] += 1
+        else:
             decided, fitting = self.consistent(opens, readies, end)
             if decided:
                 judged = True
                 if not fitting:
                     self.failures["ready_time"] += 1
 
+        # LDO_EN on edge 2, unless READY still holds it then
+        second = {shift: self.edge(start, following, 2 - shift) for shift in shifts}
+        if released == start or released <= min(second.values()) - EARLY:
+            turned_on = rises(self.time, self.stretch["ldo_en"])
+            turned_on = turned_on[(turned_on >= start) & (turned_on <= end + EARLY)]
+            decided, fitting = self.consistent(second, turned_on, end)
+            if decided:
+                judged = True
+                if not fitting:
+                    self.failures["ldo_time"] += 1
+
         counts = {candidate[0] for candidate in matched}
         return judged, counts
+
+    def first_low(self, name, start):
+        """The first time from start on at which a signal is low."""
+        if not self.high(name, start):
+            return start
+        later = falls(self.time, self.stretch[name])
+        later = later[later > start]
+        return float(later[0]) if len(later) else np.inf
 
     def measure(self):
         settle = self.settle_time()
@@ -264,6 +290,7 @@ class Run:
                     allowed = counts
 
         self.check_ready(windows, settle)
+        self.check_ldo()
         self.check_stop()
         for name in ("ldo_en", "stop_en", "ready"):
             self.failures["unknown"] += unknown_stretches(self.time, self.signal[name], self.swing)
@@ -294,6 +321,12 @@ class Run:
                 continue
             if self.high("ready", check):
                 self.failures["ready_held"] += 1
+
+    def check_ldo(self):
+        # LDO_EN is held by READY, and the two fall together when READY releases it
+        for fall in falls(self.time, self.stretch["ldo_en"]):
+            if self.high("ready", fall + SKEW):
+                self.failures["ldo_off_in_ready"] += 1
 
     def check_stop(self):
         pulses = whole(self.time, self.stretch["stop"])

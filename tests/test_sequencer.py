@@ -154,6 +154,63 @@ def test_ready_falling_in_a_stop_or_held_fails():
     assert kinds(figures) == {"ready_held": 2}
 
 
+GAP_WINDOWS = [(128e-9, 600e-9, 3, 0.0), (601e-9, 1100e-9, 3, 0.0)]
+GAP_STROBES = [(60e-9, 40e-9, 3)]
+GAP_RETURNS = [(300e-9, 5e-6), (520e-9, 5e-6), (1000e-9, 5e-6)]
+
+
+def gap_table(ready_fall_late=0.0, windows=GAP_WINDOWS):
+    return run_table(windows=windows, strobes=GAP_STROBES, returns=GAP_RETURNS, ready_fall_late=ready_fall_late)
+
+
+def test_window_started_again_after_a_short_gap_passes():
+    # READY falls 0.4 ns before the second rise of EN_RANGE, then 0.6 ns after it
+    for late in (0.0, 1e-9):
+        table = gap_table(late)
+        time = table["time"]
+        assert (table["ready"][np.searchsorted(time, 601.1e-9)] > 0) == (late > 0)
+        figures = sequencer.measure(table)
+        assert figures["failures"] == 0, kinds(figures)
+        assert figures["windows"] == 2
+
+
+def test_ldo_en_kept_through_a_short_gap_fails():
+    table = gap_table(1e-9)
+    table["ldo_en"][(table["time"] >= 600e-9) & (table["time"] < 620e-9)] = SWING
+    # the chain kept on would open the mask at the count
+    window = (table["time"] >= 600e-9) & (table["time"] < 1101.4e-9)
+    table["mask"][window] = table["ready"][window] = 0
+    opened = (table["time"] >= 636e-9) & (table["time"] < 1101.4e-9)
+    table["mask"][opened] = table["ready"][opened] = SWING
+    assert kinds(sequencer.measure(table)) == {"ldo_time": 1}
+
+
+def test_ready_kept_through_a_short_gap_fails():
+    table = gap_table()
+    held = (table["time"] >= 600e-9) & (table["time"] < 900e-9)
+    table["ready"][held] = table["ldo_en"][held] = SWING
+    assert kinds(sequencer.measure(table)) == {"ready_held": 1}
+
+
+def test_ready_after_a_short_gap_one_period_early_fails():
+    windows = [GAP_WINDOWS[0], (601e-9, 1100e-9, 3, -PERIOD)]
+    assert kinds(sequencer.measure(gap_table(1e-9, windows))) == {"ready_time": 1, "ready_unsettled": 1}
+
+
+def test_ldo_en_falling_before_ready_fails():
+    table = run_table()
+    table["ldo_en"][(table["time"] >= 599e-9) & (table["time"] < 601e-9)] = 0
+    assert kinds(sequencer.measure(table)) == {"ldo_off_in_ready": 1}
+
+
+def test_ldo_en_one_period_late_fails():
+    table = run_table()
+    # the first window, whose READY waits for its count rather than the chain
+    turned_on = np.nonzero(np.diff(table["ldo_en"]) > 0)[0][0] + 1
+    table["ldo_en"][turned_on:turned_on + int(PERIOD / STEP)] = 0
+    assert kinds(sequencer.measure(table)) == {"ldo_time": 1}
+
+
 def test_output_at_half_supply_counts_as_unknown():
     table = run_table()
     table["stop_en"][(table["time"] > 650e-9) & (table["time"] < 660e-9)] = 0.5 * SWING

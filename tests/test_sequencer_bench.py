@@ -62,6 +62,18 @@ def test_scenario_keeps_the_write_rules_and_covers_every_count():
     assert {amplitude for _, amplitude in built.returns} == {1.5e-6, 5e-6, 300e-6}
 
 
+def test_scenario_starts_windows_again_after_short_gaps():
+    built = stimulus()
+    windows = high_stretches(built, "en_range")[1:]
+    gaps = [(earlier[1], later[0]) for earlier, later in zip(windows, windows[1:]) if later[0] - earlier[1] < 10e-9]
+    widths = sorted(rise - fall for fall, rise in gaps)
+    assert len(widths) == 3
+    assert 0.5e-9 <= widths[0] <= 0.7e-9 and 0.8e-9 <= widths[1] <= 1.2e-9 and 5e-9 <= widths[2] <= 7e-9
+    for fall, rise in gaps:
+        assert any(rise < time < rise + 10e-9 for time, _ in built.returns)
+        assert not any(fall - 40e-9 < time < fall for time, _ in built.returns)
+
+
 def test_returns_are_apart_and_two_close_returns_are_refused():
     built = stimulus()
     times = sorted(time for time, _ in built.returns)

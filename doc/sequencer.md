@@ -35,7 +35,9 @@ The clock gate closes with EN_RANGE, so the end of a window is ordered by logic 
 3. READY is the OR of MASK and MASK taken through the delay line of five clkdlybuf4s50 cells, so it falls about 2 ns after the mask has closed. The STOP gate closes with the mask, so STOP is low by then.
 4. LDO_EN is the OR of the second synchroniser flip-flop and READY, so it falls only after READY.
 
-LDO_EN must wait, because a chain powered down with the mask open holds the shaper at its active level. The latch would then never become transparent again, and STOP and READY would stay high through power-down. READY rises with the mask and falls a delay line after it, so READY is high whenever STOP can be. A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
+LDO_EN must wait, because a chain powered down with the mask open holds the shaper at its active level. The latch would then never become transparent again, and STOP and READY would stay high through power-down. READY rises with the mask and falls a delay line after it, so READY is high whenever STOP can be.
+
+EN_RANGE low clears the synchroniser at once, so a gap of any length ends the window in the order above, also when EN_RANGE rises again before READY has fallen. LDO_EN falls once READY has fallen and rises again on the second CLK edge after the next rise of EN_RANGE, so the chain powers down and starts again. The next window counts its whole wake count from its own rise, which covers the restart of the chain. Only if READY is still high at that second edge, held by a return in progress at the gap, does LDO_EN stay high through the gap.
 
 ## Wake count write
 
@@ -51,14 +53,16 @@ WAKE_LOAD is synchronised in two flip-flops on the load clock, which are cleared
 
 ## Testbenches
 
-The sequencer testbench, bench/sequencer.py, runs the RTL in Icarus through ngspice's d_cosim, with the Verilog-A model of the receive chain (doc/model.md) at its tt defaults in place of amprel_rx. From seed 11 it writes one deck of 34 windows, with EN_RANGE and WAKE_LOAD at random CLK phases, windows cut short, resets in three places, writes of 1, 37, 200, 255 and 0 (taken as 256), short strobes and two writes in a row, and 193 returns of 1.5, 5 and 300 uA at both ends of windows, inside them, while the chain settles and in power-down. A second copy of the model, never masked, gives the expected STOP for every return and the settle time. The checks are in meas/sequencer.py, and each failure is counted by kind:
+The sequencer testbench, bench/sequencer.py, runs the RTL in Icarus through ngspice's d_cosim, with the Verilog-A model of the receive chain (doc/model.md) at its tt defaults in place of amprel_rx. From seed 11 it writes one deck of 40 windows, with EN_RANGE and WAKE_LOAD at random CLK phases, windows cut short, resets in three places, writes of 1, 37, 200, 255 and 0 (taken as 256), short strobes and two writes in a row, and 218 returns of 1.5, 5 and 300 uA at both ends of windows, inside them, while the chain settles and in power-down. Three windows drop EN_RANGE about 60 ns after READY for a gap of 0.5 to 0.7 ns, 0.8 to 1.2 ns or 5 to 7 ns and raise it again, with a 5 uA return just after the gap. READY falls 0.8 ns after EN_RANGE in this testbench, so the shortest gap ends while READY is still high. A second copy of the model, never masked, gives the expected STOP for every return and the settle time. The checks are in meas/sequencer.py, and each failure is counted by kind:
 
 | Failure | Counted when |
 |---|---|
 | count | STOP_EN does not rise on edge N + 2 of the last completed write |
 | ready_time | READY does not rise at STOP_EN, or once the chain has settled if that is later |
 | ready_unsettled | READY rises before the chain has settled |
-| ready_held | READY does not fall after the mask closes |
+| ready_held | READY is still high 40 ns after a window ends, or, in a window that starts again sooner, when READY is due to rise |
+| ldo_time | LDO_EN does not rise on edge 2 of a window, unless READY still holds it high then |
+| ldo_off_in_ready | LDO_EN falls while READY is high |
 | stop_not_ready | STOP is high while READY is low |
 | ready_fall_in_stop | READY falls while STOP is high |
 | stop_cut | a STOP is shorter than the model's pulse for the same return |
@@ -83,3 +87,5 @@ The CI run on a clean clone at commit 2d675d6 gave 0 failures in 250 cases of th
 | ff_hot | 201.7 cycles | 9.86 ns | 10.29 ns | 0.43 ns | 2.70 ns | 0.419 uA |
 
 At ff_hot READY fell only 0.43 ns after STOP, against 2.0 to 3.2 ns at the other corners. A diagnostic run of the same deck that also saved MASK and the delay line showed MASK, the delay line, STOP and READY all falling inside one solver step of 0.45 ns. The wake testbench resolves the end of a window to about 0.5 ns (doc/notes/wake-time-step-at-window-end.md).
+
+With the three windows restarted after a gap, a run of `make sequencer-bench` gave 0 failures in 283 cases (40 windows, 25 writes, 218 returns). In each of those windows READY and LDO_EN fell together, LDO_EN rose again on edge 2 after the new rise of EN_RANGE and STOP_EN on edge N + 2, with the partial pulse counted as the first edge where EN_RANGE rose while CLK was high. No STOP came while READY was low.
