@@ -64,6 +64,20 @@ model-sweep: model layout
 	$(PYTHON) -m bench.model_sweep parameters $(MODEL_RUNS) doc/data/model_parameters.csv
 	$(PYTHON) -m bench.model_sweep sweep doc/data/model_parameters.csv $(MODEL_RUNS) doc/data/model_sweep.csv
 
+# stop delay and width of the extracted core against return amplitude at every corner,
+# and the datasheet's walk tables from them, never run by CI
+WALK_AMPLITUDES := 3u,4u,5u,7u,10u,15u,20u,30u,50u,70u,100u,150u,200u,300u,500u,700u,1m,1.5m,2m,3m,5m
+WALK_RUNS := build/walk/runs
+
+.PHONY: walk-sweep
+
+walk-sweep: layout
+	signoff sim corners/walk.toml walk --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	  --at amplitude=$(WALK_AMPLITUDES) --out $(WALK_RUNS)
+	mkdir -p doc/data
+	$(PYTHON) -m bench.walk_sweep collect $(WALK_RUNS) $(WALK_AMPLITUDES) doc/data/walk_sweep.csv
+	$(PYTHON) -m bench.walk_sweep tables doc/data/walk_sweep.csv doc/datasheet.md
+
 # sequencer logic in Icarus: the reset test, and the testbench around the chain model
 # UNIT_DELAY reaches only the kit's flip-flop primitives, which the RTL does not instantiate.
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -90,7 +104,7 @@ metastability: layout
 	$(PYTHON) bench/metastability.py --corners $(METASTABILITY_CORNERS) --out $(METASTABILITY_OUT) \
 	  --csv doc/data/metastability.csv
 
-# datasheet plots from a make test run and the recorded model sweep, never run by CI
+# datasheet plots from a make test run and the recorded sweeps, never run by CI
 PLOTS_RUN ?= build/signoff/amprel/spec
 
 .PHONY: plots
@@ -99,9 +113,10 @@ plots:
 	$(PYTHON) doc/plots/ac_curves.py $(PLOTS_RUN)/ac doc/datasheet_ac.png
 	$(PYTHON) doc/plots/wake_sequence.py $(PLOTS_RUN)/wake/tt/wake.txt doc/datasheet_wake.png
 	$(PYTHON) doc/plots/stop_delay.py doc/data/model_sweep.csv doc/datasheet_stop_delay.png
+	$(PYTHON) doc/plots/walk.py doc/data/walk_sweep.csv doc/datasheet_walk.png
 
-# whole circuit at tt, the main job
-wake: flow
+# whole circuit at tt, the main job, on the routed sequencer and the extracted core
+wake: flow layout
 	signoff sim signoff/amprel.toml wake --corner tt --samples 0
 
 # unit tests, then every sign-off configuration; pending items are printed either way
