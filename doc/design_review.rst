@@ -124,3 +124,38 @@ The first cut's figures and waveforms were read again, and the changes that foll
      - READY followed the ready flip-flop, so a count shorter than the chain's start-up raised READY before the chain could answer. With a count of 1, READY rose a delay line after the third clock edge after EN_RANGE, about 700 ns before the chain had settled at tt. A return in that time could be lost while READY was high, because the mask opens only while the shaper is idle. A short count stays unsafe on the transistors: the shaper input of a chain that has just been powered up crossed the trip point twice within 200 ns of LDO_EN (wake testbench at tt), so a mask opened between the crossings passes a false STOP.
      - READY is the mask that amprel_stop returns, rising with it through one OR gate and falling a delay line after it, so READY is high whenever STOP can be. STOP_EN is set at the end of the count itself, one clock earlier than before, so READY keeps its latency. The datasheet asks for a count of 100 or more at 125 MHz, which covers the start-up at every corner.
      - The sequencer testbench writes counts of 1 and 37 around the model, which holds its comparator active until it has settled, and checks that READY never rises before that and that no STOP comes while READY is low. Row wake_count checks READY at the default count on the transistors.
+
+Review after the release
+------------------------
+
+The released circuit was run again on a clean clone and read as a designer would, and cases outside the project's benches were then run on the extracted core at the five corners. Returns at the edges of the threshold, other detector capacitances and pulse widths, four crossed corners and a 5 uA return 100 ns after a 1 mA return all held. R20 and R21 are the cases that did not, and R27 came from a whole-circuit run with a window restarted within nanoseconds. R26 came from a later reading of the plan's changes against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - serious
+     - A 5 uA return 20 ns after the start of a 300 uA return gave no STOP at ss_cold, ss_hot, ff_cold and ff_hot and a STOP of 0.79 ns at tt (extracted core). 30 ns after it there was no STOP at ff_hot and one of 0.66 ns at ff_cold, and 50 ns after it a STOP of 0.91 ns came 0.9 ns late at ff_hot. The overload charges Cc1 and Cc2, so the shaper input rests about 170 mV low afterwards and recovers over about 60 ns. A linear-mode APD is chosen for multiple echoes.
+     - Each gain stage's swing is bounded, or a DC restorer is added, so the coupling capacitors take the same charge both ways. Target: one STOP of 1 ns or more, at most 0.3 ns late, 30 ns after a 300 uA or a 1 mA return, at every corner.
+     - Project rows recovery_300u, recovery_1m, recovery_300u_late, recovery_1m_late and recovery_stop_width. The recovery testbench places a 5 uA return 30 ns after a 300 uA and after a 1 mA return and prints the STOP edges, the shortest STOP and the delay against a lone 5 uA return.
+   * - R21
+     - serious
+     - IN reached 2.7 V for a 3 mA return at tt and 3.36 V at ss_cold, and 8.4 V for 5 mA at tt, because the PMOS clamp cannot sink more. The booster's gate oxide is overstressed above about 1.95 V.
+     - A clamp on IN that turns on above the rest level. Target: one STOP, and IN at 1.95 V or less, up to 5 mA at every corner.
+     - Project rows input_clamp and overload_5m. The recovery testbench prints the highest voltage of IN and the STOP edges for a 5 mA return.
+   * - R26
+     - moderate
+     - Raising the low cut-off alone, so that the shaper input is within 20 mV of rest 30 ns after an overload, needs a coupling time constant under about 9 ns. That droops the 2.5 ns pulse, lowers the midband transimpedance by about 2 dB at ss_cold and moves the highest mismatch threshold toward 5 uA.
+     - The low cut-off stays at 5 MHz or less unless the offset is re-sized and the threshold spread measured again. The recovery comes from the swing bound or the restorer of R20.
+     - Project row recovery_settle (the shaper input within 20 mV of rest 30 ns after a 1 mA return) with the rows of R20, and rows transimpedance, noise, pulse_5u, pulse_1u5 and their mismatch rows after the change.
+   * - R27
+     - moderate
+     - The datasheet said that a window which starts again before READY has fallen keeps LDO_EN high. In a whole-circuit run at tt with EN_RANGE low for 1 ns, 60 ns after READY, READY fell 3.0 ns later and LDO_EN fell to 0 V, because the EN_RANGE synchroniser is cleared and needs two CLK edges to set LDO_EN again. VLDO dipped to 1.105 V, and with a gap of 6 ns it fell to 0.55 V at ff_hot. No STOP followed at tt, ss_cold or ff_hot, and the full wake count covers the restart.
+     - The logic is kept, and the datasheet states the restart. A gap of any length ends the window in the usual order, and the next window counts its whole wake count from its own rise of EN_RANGE.
+     - Row sequencer_bench. The sequencer testbench restarts three windows after gaps of about 0.6, 1 and 6 ns with a 5 uA return just after the gap, and checks that READY falls and stays low until edge N + 2 of the new rise, that LDO_EN falls with READY and rises again on edge 2, and that no STOP comes while READY is low.

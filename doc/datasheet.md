@@ -52,7 +52,9 @@ The clock gate closes with EN_RANGE, so the end of a window runs without CLK:
 3. READY falls a delay line of about 2 ns after the mask has closed, so STOP is low by then.
 4. LDO_EN falls after READY, and the chain powers down.
 
-A window that starts again before READY has fallen keeps LDO_EN high and counts as usual.
+EN_RANGE low for any length of time ends the window in this order, even when EN_RANGE rises again before READY has fallen. The sequencer's EN_RANGE synchroniser is cleared by EN_RANGE low and sets LDO_EN again only on the second CLK edge after the next rise, so LDO_EN falls after READY and the chain powers down and starts again. A return in progress at the gap can hold READY high past that edge, and LDO_EN then stays high. The next window counts its whole wake count from its own rise of EN_RANGE, which covers the restart of the chain as it covers any start-up.
+
+A whole-circuit run on the extracted core at tt, outside the project's testbenches, held EN_RANGE low for 1 ns, 60 ns after READY. READY fell 3.0 ns later, LDO_EN fell to 0 V and VLDO dipped to 1.105 V before the chain started again. With a gap of 6 ns VLDO fell to 0.55 V at ff_hot. No STOP came after the gap at tt, ss_cold or ff_hot. The sequencer testbench checks this order for gaps of about 0.6, 1 and 6 ns (Sequencer, section Testbenches).
 
 ### Wake count write
 
@@ -132,6 +134,54 @@ The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window
 ![STOP delay against return amplitude](datasheet_stop_delay.png)
 
 The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.035 ns of them from 5 uA to 1 mA. It gives no STOP up to 3 uA and one from 4.2 uA at every corner, where the extracted core already gave STOP at 2.7 uA, so the curves do not hold near the threshold.
+
+## Walk correction
+
+The STOP width is the time that the shaper input spends above its trip point, so it grows with the return's amplitude while the delay shrinks. A TDC that time-stamps both edges of STOP can take the walk out of the rising edge with a table from width to delay. The delay that the table gives at the measured width is subtracted from the time stamp of the rising edge.
+
+![STOP delay and width against return amplitude at the five corners](datasheet_walk.png)
+
+The tables and the plot come from the walk testbench on the extracted core, one return at each of 21 amplitudes from 3 uA to 5 mA at each of the five corners, with no mismatch (`make walk-sweep`, doc/data/walk_sweep.csv, drawn by doc/plots/walk.py). The delay runs from the half height of the return to the rise of STOP through half of VDD, and the width is taken at half of VDD. The same target writes the tables below from that record.
+
+The walk is the spread of the delay, largest less smallest, over the returns from 5 uA to 1 mA. The residual is the same spread after correction, where the table's delay is interpolated linearly in width. A corner's own table gives back its own entries exactly, so each amplitude is corrected with the table of the other amplitudes. That table is twice as coarse around the amplitude, so the residual with the own table is pessimistic for a table of the sweep's spacing. At tt the tt table is the own table. The spread leaves out any offset common to every amplitude, such as the one that the tt table leaves at another corner. An amplitude is listed under "Width does not rise" when its width is not above that of every lower amplitude, because a width there stands for more than one delay.
+
+<!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->
+| Amplitude | tt width (ns) | tt delay (ns) | ss_cold width (ns) | ss_cold delay (ns) | ss_hot width (ns) | ss_hot delay (ns) | ff_cold width (ns) | ff_cold delay (ns) | ff_hot width (ns) | ff_hot delay (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3 uA | 1.456 | 3.348 | 0.658 | 4.343 | 0.995 | 3.989 | 1.576 | 2.935 | 0.294 | 3.693 |
+| 4 uA | 2.262 | 2.903 | 1.965 | 3.545 | 2.191 | 3.405 | 2.279 | 2.462 | 2.219 | 2.784 |
+| 5 uA | 2.594 | 2.690 | 2.360 | 3.285 | 2.630 | 3.160 | 2.610 | 2.246 | 2.679 | 2.493 |
+| 7 uA | 2.972 | 2.461 | 2.737 | 3.012 | 3.065 | 2.899 | 3.014 | 2.019 | 3.188 | 2.207 |
+| 10 uA | 3.324 | 2.284 | 3.056 | 2.802 | 3.427 | 2.698 | 3.417 | 1.849 | 3.667 | 2.000 |
+| 15 uA | 3.715 | 2.131 | 3.400 | 2.621 | 3.798 | 2.523 | 3.904 | 1.704 | 4.249 | 1.829 |
+| 20 uA | 4.046 | 2.043 | 3.643 | 2.517 | 4.072 | 2.422 | 4.342 | 1.622 | 4.757 | 1.734 |
+| 30 uA | 4.640 | 1.939 | 4.077 | 2.395 | 4.567 | 2.304 | 5.116 | 1.526 | 5.624 | 1.624 |
+| 50 uA | 5.690 | 1.834 | 4.887 | 2.271 | 5.462 | 2.185 | 6.407 | 1.429 | 7.045 | 1.515 |
+| 70 uA | 6.776 | 1.778 | 5.873 | 2.205 | 6.470 | 2.121 | 7.596 | 1.377 | 8.305 | 1.456 |
+| 100 uA | 7.851 | 1.726 | 7.383 | 2.147 | 7.713 | 2.063 | 8.713 | 1.330 | 9.102 | 1.404 |
+| 150 uA | 8.050 | 1.678 | 7.876 | 2.093 | 8.013 | 2.009 | 8.866 | 1.286 | 9.255 | 1.356 |
+| 200 uA | 8.218 | 1.650 | 8.127 | 2.062 | 8.224 | 1.977 | 9.004 | 1.260 | 9.388 | 1.327 |
+| 300 uA | 8.461 | 1.617 | 8.422 | 2.027 | 8.515 | 1.941 | 9.216 | 1.230 | 9.619 | 1.294 |
+| 500 uA | 8.719 | 1.588 | 8.704 | 1.997 | 8.823 | 1.908 | 9.445 | 1.203 | 9.887 | 1.265 |
+| 700 uA | 8.856 | 1.575 | 8.855 | 1.983 | 8.986 | 1.893 | 9.566 | 1.191 | 10.030 | 1.252 |
+| 1 mA | 8.979 | 1.565 | 8.995 | 1.971 | 9.138 | 1.880 | 9.673 | 1.182 | 10.160 | 1.241 |
+| 1.5 mA | 9.106 | 1.555 | 9.151 | 1.958 | 9.297 | 1.867 | 9.780 | 1.175 | 10.280 | 1.230 |
+| 2 mA | 9.195 | 1.548 | 9.272 | 1.949 | 9.416 | 1.858 | 9.852 | 1.170 | 10.370 | 1.223 |
+| 3 mA | 9.359 | 1.538 | 9.573 | 1.937 | 9.679 | 1.846 | 9.964 | 1.163 | 10.490 | 1.212 |
+| 5 mA | 10.330 | 1.525 | 10.860 | 1.920 | 10.900 | 1.830 | 10.630 | 1.153 | 11.120 | 1.198 |
+
+| Corner | Walk, 5 uA to 1 mA (ns) | Residual, own table (ns) | Residual, tt table (ns) | No single STOP edge | Width does not rise |
+|---|---|---|---|---|---|
+| tt | 1.125 | 0.061 | 0.061 | none | none |
+| ss_cold | 1.314 | 0.065 | 0.088 | none | none |
+| ss_hot | 1.280 | 0.066 | 0.170 | none | none |
+| ff_cold | 1.064 | 0.061 | 0.176 | none | none |
+| ff_hot | 1.252 | 0.068 | 0.141 | none | none |
+
+The shortest STOP of the sweep was 0.294 ns wide, for 3 uA at ff_hot.
+
+At every corner the width rises with amplitude from the lowest amplitude that gave one STOP edge up to 5 mA.
+<!-- end of walk tables -->
 
 ## Mask latch metastability
 
