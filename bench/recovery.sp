@@ -1,4 +1,4 @@
-* amprel_rx recovery: a 5 uA return after 300 uA and 1 mA returns, and returns of 5 and 10 mA
+* amprel_rx recovery: a 5 uA return after 300 uA, 1 mA and 70 uA returns, and returns of 5 and 10 mA
 .include ../cells/amprel_rx.spice
 .include fixtures.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -18,6 +18,8 @@ xstop_en vbench stop_en vbench driver
 * returns: 0.5 ns edges, 2.5 ns at half height, the gap counted from start to start
 * Every case starts 200 ns after the last, and the cases that need a settled chain
 * come first. The 20 ns pairs and the 10 mA return are the stretch cases.
+* 70 uA is about the largest return that the input clamp leaves alone, so it is
+* the slowest to recover.
 .param gap=30n short=20n
 iin 0 apd_source pwl(0 0
 + 40n 0 40.5n 5u 42.5n 5u 43n 0
@@ -25,12 +27,14 @@ iin 0 apd_source pwl(0 0
 + {240n + gap} 0 {240.5n + gap} 5u {242.5n + gap} 5u {243n + gap} 0
 + 440n 0 440.5n 1m 442.5n 1m 443n 0
 + {440n + gap} 0 {440.5n + gap} 5u {442.5n + gap} 5u {443n + gap} 0
-+ 640n 0 640.5n 5m 642.5n 5m 643n 0
-+ 840n 0 840.5n 300u 842.5n 300u 843n 0
-+ {840n + short} 0 {840.5n + short} 5u {842.5n + short} 5u {843n + short} 0
-+ 1040n 0 1040.5n 1m 1042.5n 1m 1043n 0
++ 640n 0 640.5n 70u 642.5n 70u 643n 0
++ {640n + gap} 0 {640.5n + gap} 5u {642.5n + gap} 5u {643n + gap} 0
++ 840n 0 840.5n 5m 842.5n 5m 843n 0
++ 1040n 0 1040.5n 300u 1042.5n 300u 1043n 0
 + {1040n + short} 0 {1040.5n + short} 5u {1042.5n + short} 5u {1043n + short} 0
-+ 1240n 0 1240.5n 10m 1242.5n 10m 1243n 0)
++ 1240n 0 1240.5n 1m 1242.5n 1m 1243n 0
++ {1240n + short} 0 {1240.5n + short} 5u {1242.5n + short} 5u {1243n + short} 0
++ 1440n 0 1440.5n 10m 1442.5n 10m 1443n 0)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
@@ -42,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(stop) i(vreturn) v(in) v(xdut.vldo) v(xdut.xafe.g2_out)
-tran 0.1n 1400n
+tran 0.1n 1600n
 let vdd = v(vdd)
 let stop = v(stop)
 let iin = i(vreturn)

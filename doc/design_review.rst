@@ -142,17 +142,17 @@ The released circuit was run again on a clean clone and read as a designer would
    * - R20
      - serious
      - A 5 uA return 20 ns after the start of a 300 uA return gave no STOP at ss_cold, ss_hot, ff_cold and ff_hot and a STOP of 0.79 ns at tt (extracted core). 30 ns after it there was no STOP at ff_hot and one of 0.66 ns at ff_cold, and 50 ns after it a STOP of 0.91 ns came 0.9 ns late at ff_hot. The overload charges Cc1 and Cc2, so the shaper input rests about 170 mV low afterwards and recovers over about 60 ns. A linear-mode APD is chosen for multiple echoes.
-     - Each gain stage's swing is bounded, or a DC restorer is added, so the coupling capacitors take the same charge both ways. Target: one STOP of 1 ns or more, at most 0.3 ns late, 30 ns after a 300 uA or a 1 mA return, at every corner.
-     - Project rows recovery_300u, recovery_1m, recovery_300u_late, recovery_1m_late and recovery_stop_width. The recovery testbench places a 5 uA return 30 ns after a 300 uA and after a 1 mA return and prints the STOP edges, the shortest STOP and the delay against a lone 5 uA return.
+     - Planned as a bound on each gain stage's swing or a DC restorer. Both were tried and failed (doc/notes/recovery-after-overload.md), so the overload is shortened instead. The input clamp is mirrored into IN and also turned on by GB falling, so it holds until IN is back near rest and the chain is driven to its rails for about 1 ns less. Target: one STOP of 1 ns or more, at most 0.3 ns late, 30 ns after a 300 uA or a 1 mA return, at every corner.
+     - Project rows recovery_300u, recovery_1m, recovery_300u_late, recovery_1m_late and recovery_stop_width, and recovery_70u and recovery_70u_late for the slowest amplitude, which is still open. The recovery testbench places a 5 uA return 30 ns after a 300 uA and after a 1 mA return and prints the STOP edges, the shortest STOP and the delay against a lone 5 uA return.
    * - R21
      - serious
      - IN reached 2.7 V for a 3 mA return at tt and 3.36 V at ss_cold, and 8.4 V for 5 mA at tt, because the PMOS clamp cannot sink more. The booster's gate oxide is overstressed above about 1.95 V.
-     - A clamp on IN that turns on above the rest level. Target: one STOP, and IN at 1.95 V or less, up to 5 mA at every corner.
+     - A clamp on IN that turns on above the rest level. The PMOS clamp's current is mirrored fifteen times into an nfet on IN. Target: one STOP, and IN at 1.95 V or less, up to 5 mA at every corner.
      - Project rows input_clamp and overload_5m. The recovery testbench prints the highest voltage of IN and the STOP edges for a 5 mA return.
    * - R26
      - moderate
      - Raising the low cut-off alone, so that the shaper input is within 20 mV of rest 30 ns after an overload, needs a coupling time constant under about 9 ns. That droops the 2.5 ns pulse, lowers the midband transimpedance by about 2 dB at ss_cold and moves the highest mismatch threshold toward 5 uA.
-     - The low cut-off stays at 5 MHz or less unless the offset is re-sized and the threshold spread measured again. The recovery comes from the swing bound or the restorer of R20.
+     - The low cut-off stays at 5 MHz or less unless the offset is re-sized and the threshold spread measured again. The coupling capacitors and the offset are unchanged, and the recovery comes from the shorter overload of R20.
      - Project row recovery_settle (the shaper input within 20 mV of rest 30 ns after a 1 mA return) with the rows of R20, and rows transimpedance, noise, pulse_5u, pulse_1u5 and their mismatch rows after the change.
    * - R27
      - moderate

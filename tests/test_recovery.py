@@ -4,9 +4,9 @@ import pytest
 from meas import recovery, waves
 
 SWING = 1.8
-STARTS = {"reference": 40e-9, "300u_30ns": 240e-9, "1m_30ns": 440e-9, "5m": 640e-9,
-          "300u_20ns": 840e-9, "1m_20ns": 1040e-9, "10m": 1240e-9}
-GAPS = {"300u_30ns": 30e-9, "1m_30ns": 30e-9, "300u_20ns": 20e-9, "1m_20ns": 20e-9}
+STARTS = {"reference": 40e-9, "300u_30ns": 240e-9, "1m_30ns": 440e-9, "70u_30ns": 640e-9, "5m": 840e-9,
+          "300u_20ns": 1040e-9, "1m_20ns": 1240e-9, "10m": 1440e-9}
+GAPS = {"300u_30ns": 30e-9, "1m_30ns": 30e-9, "70u_30ns": 30e-9, "300u_20ns": 20e-9, "1m_20ns": 20e-9}
 
 
 def trapezoid(time, start, amplitude):
@@ -24,7 +24,7 @@ def recovery_table(late=None, widths=None, missing=(), peaks=None, offset=0.0, a
     late = late or {}
     widths = widths or {}
     peaks = peaks or {}
-    time = np.arange(0, 1400e-9, 20e-12)
+    time = np.arange(0, 1600e-9, 20e-12)
     current = np.full_like(time, 3.4e-9)
     stop = np.zeros_like(time)
     node = np.full_like(time, 0.5)
@@ -50,7 +50,8 @@ def recovery_table(late=None, widths=None, missing=(), peaks=None, offset=0.0, a
 
 
 def test_recovery_figures_of_a_known_response():
-    figures = recovery.measure(recovery_table(late={"300u_30ns": 0.5e-9, "1m_30ns": -0.2e-9}, offset=-0.03))
+    figures = recovery.measure(recovery_table(late={"300u_30ns": 0.5e-9, "1m_30ns": -0.2e-9, "70u_30ns": 0.8e-9},
+                                              offset=-0.03))
     assert figures["delay_reference_ns"] == pytest.approx(2.0, abs=0.05)
     assert figures["edges_300u_30ns_first"] == 1
     assert figures["edges_300u_30ns"] == 1
@@ -59,6 +60,8 @@ def test_recovery_figures_of_a_known_response():
     assert figures["edges_10m"] == 1
     assert figures["late_300u_30ns_ns"] == pytest.approx(0.5, abs=0.03)
     assert figures["late_1m_30ns_ns"] == pytest.approx(-0.2, abs=0.03)
+    assert figures["late_70u_30ns_ns"] == pytest.approx(0.8, abs=0.03)
+    assert figures["edges_70u_30ns"] == 1
     assert figures["late_1m_20ns_ns"] == pytest.approx(0.0, abs=0.03)
     assert figures["stop_min_width_ns"] == pytest.approx(2.9, abs=0.05)
     assert figures["shaper_offset_1m_mv"] == pytest.approx(30.0, abs=0.5)

@@ -19,6 +19,6 @@ The branch of attempt 2 holds the RGC output near rest only while the clamp cond
 
 The design keeps attempt 5. A low-threshold pfet turned on by GB (Xtp) feeds the clamp's mirror, so the clamp holds IN down until it is back near its rest and the common-gate device is off for about 1 ns less after a return. At ff_hot GB rests 0.3 V below VLDO, and Xtp alone leaked about 1.8 uA into the mirror, 18 uA into IN once mirrored, which raised the input noise from 192 to 207 nA on the schematic. A sink of a quarter of the bias current on clg (Xdz) takes that leakage, and the noise was back to 193 nA. A high-threshold pfet in its place leaked nothing but turned on too late, and the 300 uA pair came 0.26 ns late at ff_hot. A mirror ratio of 1 to 22 (w=45) gave -30 mV at ff_cold and ff_hot on the schematic but +39 mV at tt, because it pulls IN below rest at the end of the return.
 
-With attempt 5 on the extracted core, every 5 uA return 30 ns after a 300 uA or 1 mA return gives one STOP of 2.0 ns or more, at most 0.27 ns later than alone (300 uA, ff_cold). The 1 mA return itself leaves the RGC output about 0.19 V below rest for a few nanoseconds after the clamp lets go, which returns part of Cc1's charge, so the 1 mA pair recovers better than the 300 uA pair. The 20 mV target is met at ss_hot only.
+With attempt 5 on the extracted core, every 5 uA return 30 ns after a 300 uA or 1 mA return gives one STOP of 2.0 ns or more, at most 0.27 ns later than alone (300 uA, ff_cold). Returns of 50 to 150 uA recover worst. They turn the common-gate device off but lower GB by only about 0.45 V, too little to turn the clamp on past its dead zone, so IN is discharged by the input sink alone and the chain stays driven for about 4 ns. A sweep of such returns on the extracted core put a 5 uA return 30 ns after 70 uA 0.41 to 0.73 ns late, and the recovery testbench now carries that case. The schematic gave 0.14 to 0.20 ns for the same case, so the clamp's trigger cannot be tuned on the schematic. A trigger four times as strong with a dead zone four times as deep gave no gain at 70 uA on the schematic and a larger offset after 1 mA (60 mV at tt, 145 mV at ff_cold). The 1 mA return itself leaves the RGC output about 0.19 V below rest for a few nanoseconds after the clamp lets go, which returns part of Cc1's charge, so the 1 mA pair recovers better than the 300 uA pair. The 20 mV target is met at ss_hot only.
 
 The remaining offset would need a baseline restorer that acts within about 1 mV at gain 1's input, because gain 1 and gain 2 multiply it by about 17 at the shaper input. A one-sided device across an input resistor turns on only at its threshold voltage, and one biased near threshold carries a standing current that gain 2's summing node would add to the threshold offset. Such a restorer is not part of the present design.
