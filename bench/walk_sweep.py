@@ -129,22 +129,25 @@ def single(table):
     return (table["edges"] == 1) & ~np.isnan(table["delay"])
 
 
-def not_rising(table):
-    """Amplitudes with one STOP edge whose width is not above the width of every lower such amplitude."""
+def rising(table):
+    """Amplitudes with one STOP edge whose width is above the width of every lower such amplitude."""
     keep = single(table)
-    widths = table["width"][keep]
+    widths = np.where(keep, table["width"], -np.inf)
     previous = np.maximum.accumulate(np.concatenate([[-np.inf], widths[:-1]]))
-    return table["amplitude"][keep][widths <= previous]
+    return keep & (widths > previous)
+
+
+def not_rising(table):
+    return table["amplitude"][single(table) & ~rising(table)]
 
 
 def corrected(delay, width, table_width, table_delay):
-    """Delay less the table's delay at the same width, or a reason why the table cannot give it."""
+    """Delay less the table's delay at the same width, held at the table's ends, or why there is none.
+    A TDC reads a width beyond either end as that end."""
     if len(table_width) < 2:
         return "table too short"
     if np.any(np.diff(table_width) <= 0):
-        return "width does not rise"
-    if width < table_width[0] or width > table_width[-1]:
-        return "width outside the table"
+        raise ValueError("a correction table must rise in width")
     return delay - float(np.interp(width, table_width, table_delay))
 
 
@@ -170,9 +173,11 @@ def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
 
         # each amplitude against its own corner's table without that amplitude, since at its own
         # entry the table returns the delay exactly and the residual would read zero
+        # The tables hold only the amplitudes whose width rises, so a width that falls back is
+        # read as the narrower return's delay, as a TDC with that table would.
         own = []
         for index in np.nonzero(inside)[0]:
-            others = keep.copy()
+            others = rising(table)
             others[index] = False
             own.append(corrected(table["delay"][index], table["width"][index],
                                  table["width"][others], table["delay"][others]))
@@ -182,7 +187,7 @@ def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
             entry["reference"] = entry["own"]
         else:
             base = tables[reference]
-            base_keep = single(base)
+            base_keep = rising(base)
             entry["reference"] = spread([corrected(table["delay"][index], table["width"][index],
                                                    base["width"][base_keep], base["delay"][base_keep])
                                          for index in np.nonzero(inside)[0]])
@@ -243,7 +248,8 @@ def markdown(tables, figures, reference=REFERENCE, span=RESIDUAL_UA):
                for corner in corners if figures[corner]["not_rising"].size]
     if falling:
         lines += ["", f"The width does not rise with amplitude at {', '.join(falling)}, "
-                  "so the table is ambiguous there."]
+                  "so the table is ambiguous there. Those amplitudes are left out of the tables that the "
+                  "residuals use, and their widths are read as those of narrower returns."]
     else:
         lines += ["", "At every corner the width rises with amplitude from the lowest amplitude "
                   f"that gave one STOP edge up to {amplitude_text(tables[corners[0]]['amplitude'][-1:])}."]

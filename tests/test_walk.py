@@ -177,8 +177,12 @@ def test_width_that_falls_is_listed_at_its_own_corner(tmp_path):
     figures = walk_sweep.walk_figures(sweep)
     assert list(figures["ss_cold"]["not_rising"]) == [1000]
     assert list(figures["ff_hot"]["not_rising"]) == [100]
-    assert figures["ss_cold"]["own"] == "width does not rise"
     assert figures["tt"]["not_rising"].size == 0
+
+    # 1 mA at ss_cold reads as a return of 4.5 ns on the line through 10 and 100 uA, 0.35 ns too late;
+    # left out in turn, 100 uA is read off the line through 10 uA and 5 mA, which is the same line
+    assert figures["ss_cold"]["own"] == pytest.approx(0.35)
+    assert figures["ss_cold"]["reference"] == pytest.approx(0.35)
 
 
 def test_width_that_stays_below_an_earlier_one_is_listed(tmp_path):
@@ -200,11 +204,18 @@ def test_missing_stop_inside_the_span_leaves_no_residual(tmp_path):
     assert figures["ss_cold"]["own"] == "no single STOP edge"
 
 
-def test_width_beyond_the_reference_table_is_not_extrapolated(tmp_path):
+def test_width_beyond_the_reference_table_is_held_at_its_end(tmp_path):
     edges, delays, widths = linear(3.0, -0.1)
     wide = [width + 3.0 for width in widths]
     sweep = tables(tmp_path, {"tt": (edges, delays, widths), "ff_hot": (edges, delays, wide)})
-    assert walk_sweep.walk_figures(sweep)["ff_hot"]["reference"] == "width outside the table"
+    # 5, 10 and 100 uA read 0.3 ns late inside the tt table; 1 mA, at 11 ns, reads as its 10 ns end
+    # (2.0 ns) and comes 0.2 ns late
+    assert walk_sweep.walk_figures(sweep)["ff_hot"]["reference"] == pytest.approx(0.1)
+
+
+def test_correction_table_that_falls_is_refused():
+    with pytest.raises(ValueError):
+        walk_sweep.corrected(2.0, 3.0, np.array([2.0, 4.0, 3.0]), np.array([3.0, 2.0, 2.5]))
 
 
 def test_sweep_file_faults_fail(tmp_path):
