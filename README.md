@@ -1,8 +1,8 @@
 # Amprel
 
-Amprel is the receive-pixel front end of a linear-mode InGaAs APD flash-lidar readout chip, built as a hard macro on SKY130. It takes the anode current of one avalanche photodiode through an indium bump and gives one clean STOP edge for each return to the time-to-digital converter (TDC) behind it. A 5 uA, 2.5 ns pulse must give exactly one STOP edge, 1.5 uA must give none, and 300 uA must still give exactly one. The macro powers down between ranging windows and wakes in a set number of clock cycles.
+Amprel is the receive-pixel front end of a linear-mode InGaAs APD flash-lidar readout chip, built as a hard macro on SKY130. It takes the anode current of one avalanche photodiode through an indium bump and gives one clean STOP edge for each return to the time-to-digital converter (TDC) behind it. A 5 uA, 2.5 ns pulse must give exactly one STOP edge, 1.5 uA must give none, and 300 uA must still give exactly one. The macro powers down between ranging windows and wakes in a set number of clock cycles. A weak return 30 ns after a return of up to 1 mA is still taken whole, and returns up to 10 mA keep the input node within the 1.95 V that its devices can take.
 
-The input stage is a regulated cascode (RGC), whose booster loop holds the input node and keeps the input pole far above the detector capacitance. Two self-biased inverter gain stages follow, then a shaper inverter built from the same unit devices as the second gain stage, so that a DC offset current in that stage alone sets the detection threshold. An LDO supplies the chain at 1.4 V, and a small sequencer, placed and routed by the stock OpenROAD flow, wakes the chain for each window and unmasks STOP after a programmable count. The RGC input with self-biased gain stages follows "ROIC of ladar based on large array InGaAs linear APD" (Infrared and Laser Engineering, 2020), section 1.3, and the STOP generation after the input stage follows "64x64 InGaAs/InP 3D imaging laser focal plane detector" (Infrared and Laser Engineering, 2018), section 1.3.
+The input stage is a regulated cascode (RGC), whose booster loop holds the input node and keeps the input pole far above the detector capacitance. A clamp on the input node, turned on by the booster on large returns and mirrored fifteen times, sinks the return and lets go only when the node is back near its rest. Two self-biased inverter gain stages follow, then a shaper inverter built from the same unit devices as the second gain stage, so that a DC offset current in that stage alone sets the detection threshold. An LDO supplies the chain at 1.4 V, and a small sequencer, placed and routed by the stock OpenROAD flow, wakes the chain for each window and unmasks STOP after a programmable count. The RGC input with self-biased gain stages follows "ROIC of ladar based on large array InGaAs linear APD" (Infrared and Laser Engineering, 2020), section 1.3, and the STOP generation after the input stage follows "64x64 InGaAs/InP 3D imaging laser focal plane detector" (Infrared and Laser Engineering, 2018), section 1.3.
 
 ```
              VDD 1.8 V                          VLDO 1.4 V
@@ -39,30 +39,30 @@ amprel_afe, the path from IN to STOP, is drawn by layout/amprel_afe.tcl from the
 
 ![amprel_afe layout](doc/amprel_afe_layout.png)
 
-The core measures 258.3 um by 44.0 um (11,366 um2), and signoff extracts 717 fF of wiring capacitance from it. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
+The core measures 263.4 um by 44.0 um (11,589 um2), and signoff extracts 739 fF of wiring capacitance from it. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
 
 ## Results
 
-The figures below come from the CI run on a clean clone at commit 2d675d6, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
+The figures below come from the CI run on a clean clone at commit 82b4743, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | Transimpedance at 150 MHz, IN to shaper input | 94 dBohm or more | 103.5 dBohm | 101.1 dBohm (ff_hot) |
-| Input noise, 1 MHz to 1 GHz, over midband | 180 nA rms or less | 109.9 nA | 125.9 nA (ss_hot) |
+| Input noise, 1 MHz to 1 GHz, over midband | 180 nA rms or less | 110.6 nA | 126.6 nA (ss_hot) |
 | STOP edges for 5 uA, 300 uA and 1.5 uA | 1, 1 and 0 | 1, 1, 0 | the same at every corner and in all 100 mismatch samples |
-| Walk, 5 uA against 300 uA | 2.0 ns or less (1.2 ns stretch) | 1.08 ns | 1.27 ns (ss_cold), stretch missed at ss_cold, ss_hot and ff_hot |
+| Walk, 5 uA against 300 uA | 2.0 ns or less (1.2 ns stretch) | 1.09 ns | 1.29 ns (ss_cold), stretch missed at ss_cold, ss_hot and ff_hot |
 | Whole circuit, STOP edges for a 5 uA return 50 ns after READY | exactly 1 | 1 | 1 at every corner |
 | Whole circuit, STOP edges before that return | 0 | 0 | 0 |
 | Whole circuit, STOP edges while READY is low, a 300 uA return 1.2 ns before the fall of EN_RANGE included | 0 | 0 | 0 |
-| Self-biased stages settled after LDO_EN | 1600 ns or less | 754 ns | 786 ns (ff_cold) |
-| Active supply current | 1.2 mA or less at tt | 0.469 mA | |
-| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.419 uA (ff_hot) |
+| Self-biased stages settled after LDO_EN | 1600 ns or less | 755 ns | 788 ns (ff_cold) |
+| Active supply current | 1.2 mA or less at tt | 0.470 mA | |
+| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.432 uA (ff_hot) |
 | LDO loop phase margin (schematic) | 45 deg or more | 78.7 deg | 71.3 deg (ss_cold) |
-| Booster loop phase margin (schematic) | 45 deg or more | 104 deg | 98.8 deg (ff_cold) |
-| Gain stage loop phase margin (schematic) | 45 deg or more | 90.4 deg | 90.4 deg (tt) |
+| Booster loop phase margin (schematic) | 45 deg or more | 104 deg | 98.9 deg (ff_cold) |
+| Gain stage loop phase margin (schematic) | 45 deg or more | 90.3 deg | 90.3 deg (tt) |
 | False STOP edges with 20 mV of 125 MHz ripple on VDD (stretch) | 0 | 0 | 0 at every corner |
-| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.007 ns | 0.020 ns (ss_hot) |
-| Sequencer testbench failures (250 cases) | 0 | 0 | |
+| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.003 ns | 0.020 ns (ss_hot) |
+| Sequencer testbench failures (283 cases) | 0 | 0 | |
 | Sequencer outputs unknown after reset | 0 | 0 | |
 | Flow setup slack, slow and fast corners, 5% derate | 0 ns or more | 2.463 ns | |
 | Flow hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.208 ns | |
@@ -70,41 +70,61 @@ The figures below come from the CI run on a clean clone at commit 2d675d6, on an
 
 The drawn core's own configuration, signoff/amprel_afe.toml, found no DRC error in KLayout's deck or Magic's full rules and an LVS match, and its ac testbench gave a transimpedance at 150 MHz of 101.1 to 103.5 dBohm over the five corners. signoff leaves that row open, because the bias and the LDO in the same testbench have no layout, and signoff/pending says so. That configuration ended SIGNOFF OPEN with this one item.
 
-The project's own rows held at every corner in the same run:
+The project's own rows on the recovery testbench, in the same run:
 
 | Row | Limit | Range over the five corners |
 |---|---|---|
-| Shortest STOP pulse, pulse testbench | 1 ns or more | 2.35 to 2.65 ns |
-| Shortest STOP pulse, wake testbench | 1 ns or more | 2.39 to 2.70 ns |
+| STOP edges, 5 uA return 30 ns after a 300 uA return | exactly 1 | 1 |
+| STOP edges, 5 uA return 30 ns after a 1 mA return | exactly 1 | 1 |
+| STOP edges for a 1 mA and for a 5 mA return | exactly 1 | 1 |
+| Added delay of the 5 uA return, 30 ns after 300 uA | 0.3 ns or less | 0.09 to 0.27 ns |
+| Added delay of the 5 uA return, 30 ns after 1 mA | 0.3 ns or less | -0.05 to 0.13 ns |
+| STOP edges, 5 uA return 30 ns after a 70 uA return | exactly 1 | 1 |
+| Added delay of the 5 uA return, 30 ns after 70 uA | 0.3 ns or less | 0.41 to 0.73 ns, missed at every corner |
+| Shortest STOP pulse, 30 ns pairs and 5 mA | 1 ns or more | 1.40 to 1.68 ns |
+| Highest voltage of IN, returns up to 5 mA | 1.95 V or less | 1.12 to 1.39 V |
+| Shaper input from its rest, 30 ns after a 1 mA return | 20 mV or less | 10.8 to 42.5 mV, missed at all but ss_hot |
+| Stretch: STOP edges of the 5 uA return 20 ns after 300 uA and 1 mA | exactly 1 | 1 |
+| Stretch: added delay of those returns | 0.3 ns or less | 0.03 to 0.57 ns, missed at ss_cold, ss_hot and ff_cold |
+| Stretch: shortest STOP of those pairs | 1 ns or more | 1.27 to 2.54 ns |
+| Stretch: STOP edges and highest IN for a 10 mA return | 1, 1.95 V or less | 1, 1.43 to 1.86 V |
+
+The other project rows held at every corner:
+
+| Row | Limit | Range over the five corners |
+|---|---|---|
+| Shortest STOP pulse, pulse testbench | 1 ns or more | 2.34 to 2.66 ns |
+| Shortest STOP pulse, wake testbench | 1 ns or more | 2.40 to 2.69 ns |
 | STOP pulses shorter than 1 ns, mask testbench | 0 | 0 |
 | STOP after the mask closed, mask testbench | 0 | 0 |
 | STOP or MASK high after a reset from both forced high, mask testbench | 0 | 0 |
-| Fall of EN_RANGE to STOP low | 40 ns or less | 8.9 to 9.9 ns |
-| Fall of EN_RANGE to READY low | 40 ns or less | 10.3 to 12.5 ns |
-| READY low after STOP low | 0 ns or more | 0.43 to 3.2 ns |
+| Fall of EN_RANGE to STOP low | 40 ns or less | 4.4 to 6.4 ns |
+| Fall of EN_RANGE to READY low | 40 ns or less | 6.5 to 9.9 ns |
+| READY low after STOP low | 0 ns or more | 1.7 to 3.5 ns |
 | READY after the last written count of 200 | 200 to 203 cycles | 201.7 to 202.0 cycles |
 | First return after READY | 45 to 55 ns | 50.1 to 52.4 ns |
-| Model threshold as a return amplitude | 1.5 to 5 uA | 3.15 to 3.80 uA |
+| Model threshold as a return amplitude | 1.5 to 5 uA | 3.15 to 3.89 uA |
 | Cells between the CLK pin and its clock gate (R11) | 0 | 0 |
 
-The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 325 MHz, an input impedance of 432 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.70 ns at 5 uA and 1.62 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.31 uA at tt and at 2.09 to 3.04 uA over every corner and mismatch sample. The plan's bandwidth floor of 250 MHz is missed at ff_hot (244 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
+The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 323 MHz, an input impedance of 431 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.71 ns at 5 uA and 1.62 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.32 uA at tt and at 2.07 to 3.01 uA over every corner and mismatch sample. The plan's bandwidth floor of 250 MHz is missed at ff_hot (244 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
 
 ## CPU time
 
-The CI run at commit 2d675d6 took 139 CPU minutes of user time and 32.6 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. A CI machine of 2 cores needs about 75 minutes. The times below are the wall time of each run in that run, on one thread each.
+The CI run at commit 82b4743 took 132 CPU minutes of user time and 28.0 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. A CI machine of 2 cores needs about 70 minutes. The times below are the wall time of each run in that run, on one thread each, taken from the times of its files.
 
 | Run | Runs | Time a run | Total |
 |---|---|---|---|
-| wake testbench | 5 | 19.4 min | 97 min |
-| pulse testbench | 105 | 14 s | 24 min |
-| mask testbench | 5 | 49 s | 4.1 min |
-| model testbench | 5 | 45 s | 3.7 min |
-| `make flow` (once, before signoff) | 1 | about 3 min | 3 min |
-| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 2.4 min |
-| ripple testbench | 5 | 16 s | 1.4 min |
-| loops testbench | 5 | 8 s | 0.6 min |
-| sequencer testbench | 1 | 36 s | 0.6 min |
-| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 40 s | 0.7 min |
+| wake testbench | 5 | 17.3 min | 86.5 min |
+| pulse testbench | 105 | 13 s | 23.2 min |
+| model testbench | 5 | 77 s | 6.4 min |
+| recovery testbench | 5 | 73 s | 6.0 min |
+| mask testbench | 5 | 50 s | 4.2 min |
+| `make flow` (once, before signoff) | 1 | about 2.5 min | 2.5 min |
+| ripple testbench | 5 | 24 s | 2.0 min |
+| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 1.7 min |
+| loops testbench | 5 | 11 s | 0.9 min |
+| sequencer testbench | 1 | 49 s | 0.8 min |
+| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 20 s | 0.3 min |
 | ac testbench | 5 | 4 s | 0.3 min |
 | flow testbench (timing of the routed run) and reset test | 2 | 5 s | 0.1 min |
 
@@ -126,7 +146,7 @@ The crossed corners, outside CI, with their logs in build/crossed:
 
     make crossed
 
-The records that are too long for CI, each written to doc/data with the command that made it in its first line: the model's STOP delay against return amplitude at every corner (`make model-sweep`), and the metastability window of the STOP mask (`make metastability`). The datasheet's plots are drawn from a `make test` run and those records by `make plots`.
+The records that are too long for CI, each written to doc/data with the command that made it in its first line: the model's STOP delay against return amplitude at every corner (`make model-sweep`), the extracted core's STOP delay and width from 3 uA to 5 mA at every corner with the datasheet's walk tables (`make walk-sweep`), and the metastability window of the STOP mask (`make metastability`). The datasheet's plots are drawn from a `make test` run and those records by `make plots`.
 
 ## Planted faults
 
@@ -149,9 +169,9 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 | model/ | the Verilog-A model of the receive chain for OpenVAF |
 | flow/ | the OpenROAD flow settings, constraints and script of the sequencer |
 | synth/ | the writer of the sequencer's SPICE netlist from the routed netlist (built into build/flow, never committed) |
-| bench/ | ngspice testbenches ac, pulse, wake, mask, loops, ripple and metastability, with the detector, TDC and driver fixtures, the model testbench and its sweep, and the sequencer testbench |
+| bench/ | ngspice testbenches ac, pulse, recovery, wake, mask, loops, ripple, walk and metastability, with the detector, TDC and driver fixtures, the model testbench and its sweep, the walk sweep and the sequencer testbench |
 | meas/ | the measurements that turn each testbench's waveforms into figures |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
-| corners/ | the configurations of the crossed corners and of the metastability sweep |
+| corners/ | the configurations of the crossed corners, the walk sweep and the metastability sweep |
 | tests/ | unit tests of the measurements, their input cases and the planted faults |
 | doc/ | datasheet with its plots and their scripts (doc/plots) and recorded sweeps (doc/data), design review, model, sequencer and flow descriptions, crossed corners and notes on design failures |

@@ -31,17 +31,32 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | STOP | output | 1.8 V CMOS | one rising edge for each detected return |
 | READY | output | 1.8 V CMOS | high while the STOP mask is open |
 
+## Absolute maximum ratings
+
+| Parameter | Rating | Basis |
+|---|---|---|
+| Voltage on IN | 1.95 V | gate oxide of the booster, a 1.8 V low-threshold nfet whose gate is IN |
+| Return current into IN | 10 mA, 2.5 ns at half height | one STOP edge and IN at 1.86 V or less at every corner (recovery testbench, extracted core) |
+| VDD | 1.71 to 1.89 V | range of the specification, every figure of this datasheet |
+| Temperature | -20 to 85 C | range of the specification |
+
+Larger or longer returns were not simulated, and the current density in the clamp's wiring was not checked.
+
 ## Operation
 
 ### Ranging window
 
 EN_RANGE rising opens the sequencer's clock gate. LDO_EN rises on the second CLK edge after it and powers up the LDO, the bias and the chain. The sequencer counts N edges and raises STOP_EN on edge N + 2. The mask latch takes STOP_EN once the shaper is idle, STOP is then live, and READY rises with the mask. With the default count of 200, READY comes about 202 cycles after EN_RANGE.
 
-The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 786 ns over the five corners (wake testbench, ff_cold), so at 125 MHz the count must be 100 or more.
+The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 788 ns over the five corners (wake testbench, ff_cold), so at 125 MHz the count must be 100 or more.
 
 ### Detection
 
-A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2.3 ns or more. Returns up to 1 mA gave one edge, on the extracted core at tt and in the model at every corner (`make model-sweep`).
+A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2 ns or more from 5 uA up. A return just above the threshold gives a shorter STOP, because the shaper input barely crosses its trip point (0.33 ns for 3 uA at ff_hot in the walk sweep), so the TDC must tolerate a runt STOP from such a return. Every return from 3 uA to 5 mA gave exactly one edge at every corner (`make walk-sweep`), and so did 10 mA (recovery testbench).
+
+### Large returns
+
+A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.27 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.57 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one STOP of 1.4 ns or more but comes up to 0.73 ns late.
 
 ### End of a window
 
@@ -72,38 +87,61 @@ WAKE_CYCLES is written by a strobe on WAKE_LOAD while EN_RANGE is low. The strob
 
 Every figure below comes from the sign-off testbenches at the five corners of the specification:
 
-| Corner | Process | VDD | Temperature | Poly resistance and MIM |
-|---|---|---|---|---|
-| tt | typical | 1.80 V | 27 C | typical |
-| ss_cold | slow | 1.71 V | -20 C | low R, high C |
-| ss_hot | slow | 1.71 V | 85 C | low R, high C |
-| ff_cold | fast | 1.89 V | -20 C | high R, low C |
-| ff_hot | fast | 1.89 V | 85 C | high R, low C |
+| Corner | STOP delay, 5 uA, extracted core (ns) | STOP delay, 5 uA, model (ns) | Difference (ns) |
+|---|---|---|---|
+| tt | 2.702 | 2.699 | 0.003 |
+| ss_cold | 3.299 | 3.303 | 0.003 |
+| ss_hot | 3.175 | 3.195 | 0.020 |
+| ff_cold | 2.255 | 2.270 | 0.016 |
+| ff_hot | 2.503 | 2.499 | 0.005 |
 
 amprel_afe, the path from the bump node to STOP, is the netlist extracted from its drawn layout. The bias, the LDO and the routed sequencer are their SPICE netlists, and the loop phase margins are taken on the schematics of the blocks with the extracted wiring of the core as estimates. The input returns are trapezoids with 0.5 ns edges and 2.5 ns at half height, through a 0.4 pF detector and the bump.
 
-The tables of electrical characteristics, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 2d675d6. Typical is tt, and each extreme names its corner.
+The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 82b4743. Typical is tt, and each extreme names its corner.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
 | Transimpedance at 150 MHz | 101.1 (ff_hot) | 103.5 | 103.5 (tt) | dBohm |
 | Transimpedance at 30 MHz | 99.3 (ss_cold) | 101.4 | 102.6 (ff_cold) | dBohm |
-| Low cut-off, -3 dB | 2.83 (ff_hot) | 3.37 | 3.55 (ss_cold) | MHz |
-| Bandwidth, -3 dB | 244 (ff_hot) | 325 | 325 (tt) | MHz |
-| Input impedance at 150 MHz | 332 (ff_cold) | 432 | 603 (ss_hot) | ohm |
-| Input noise, 1 MHz to 1 GHz | 90.6 (ff_cold) | 109.9 | 125.9 (ss_hot) | nA rms |
+| Low cut-off, -3 dB | 2.83 (ff_hot) | 3.36 | 3.54 (ss_cold) | MHz |
+| Bandwidth, -3 dB | 244 (ff_hot) | 323 | 323 (tt) | MHz |
+| Input impedance at 150 MHz | 332 (ff_cold) | 431 | 602 (ss_hot) | ohm |
+| Input noise, 1 MHz to 1 GHz | 91.1 (ff_cold) | 110.6 | 126.6 (ss_hot) | nA rms |
 | STOP edges, 1.5 uA return | 0 | 0 | 0 |  |
 | STOP edges, 5 uA return | 1 | 1 | 1 |  |
 | STOP edges, 300 uA return | 1 | 1 | 1 |  |
 | False STOP edges, 20 mV of 125 MHz on VDD | 0 | 0 | 0 |  |
 | Regulated supply VLDO | 1.376 (ff_hot) | 1.404 | 1.431 (ss_cold) | V |
-| LDO phase margin | 71.2 (ss_cold) | 78.7 | 82.4 (ff_hot) | deg |
-| Booster phase margin | 98.8 (ff_cold) | 103.9 | 120.8 (ss_cold) | deg |
-| Gain stage phase margin | 90.3 (tt) | 90.3 | 98.2 (ff_hot) | deg |
+| LDO phase margin | 71.2 (ss_cold) | 78.7 | 82.5 (ff_hot) | deg |
+| Booster phase margin | 98.9 (ff_cold) | 104.0 | 120.9 (ss_cold) | deg |
+| Gain stage phase margin | 90.3 (tt) | 90.3 | 98.1 (ff_hot) | deg |
 
 The pulse testbench also ran 20 mismatch samples at each corner. All 100 gave no STOP edge for 1.5 uA and exactly one for 5 uA and 300 uA.
 
-The threshold referred to the input lies between 2.6 uA, which gave no STOP, and 2.7 uA, which gave one 3.70 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.31 uA at tt and at 2.09 to 3.04 uA over every corner and mismatch sample. The model puts it at 3.15 to 3.80 uA over the corners, because it leaves out the kick that the switching shaper returns to its input (doc/model.md).
+The threshold referred to the input lies between 2.6 uA, which gave no STOP, and 2.7 uA, which gave one 3.70 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.32 uA at tt and at 2.07 to 3.01 uA over every corner and mismatch sample. The model puts it at 3.15 to 3.89 uA over the corners, because it leaves out the kick that the switching shaper returns to its input (doc/model.md).
+
+## Recovery after large returns
+
+The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA return 30 ns after a 300 uA, a 1 mA and a 70 uA return, a 5 mA return, the same pairs 20 ns apart, and a 10 mA return. The added delay is the STOP delay of the second return less that of the reference. The shaper input is compared with its rest level 30 ns after the start of the 1 mA return, just before the 5 uA return reaches it. The table comes from the extracted core at the five corners, with no mismatch.
+
+<!-- recovery table -->
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| STOP edges, 5 uA return 30 ns after 300 uA | 1 | 1 | 1 |  |
+| STOP edges, 5 uA return 30 ns after 1 mA | 1 | 1 | 1 |  |
+| Added delay, 5 uA return 30 ns after 300 uA | 0.09 (ss_hot) | 0.13 | 0.27 (ff_cold) | ns |
+| Added delay, 5 uA return 30 ns after 1 mA | -0.05 (ss_cold) | 0.00 | 0.13 (ff_hot) | ns |
+| Added delay, 5 uA return 20 ns after 300 uA | 0.14 (ff_hot) | 0.22 | 0.57 (ss_cold) | ns |
+| Added delay, 5 uA return 20 ns after 1 mA | 0.03 (ff_cold) | 0.11 | 0.46 (ss_cold) | ns |
+| STOP pulse width, shortest, 30 ns pairs and 5 mA | 2.04 (ss_cold) | 2.31 | 2.39 (ss_hot) | ns |
+| Shaper input from rest, 30 ns after 1 mA | 10.8 (ss_hot) | 20.3 | 42.5 (ff_hot) | mV |
+| STOP edges, 5 mA return | 1 | 1 | 1 |  |
+| Highest IN, 5 mA return | 1.12 (ff_cold) | 1.29 | 1.39 (ss_hot) | V |
+| STOP edges, 10 mA return | 1 | 1 | 1 |  |
+| Highest IN, 10 mA return | 1.43 (ff_cold) | 1.69 | 1.86 (ss_hot) | V |
+<!-- end of recovery table -->
+
+The 20 ns pairs and the 10 mA return are stretch targets of the project. The shaper input is not yet within the project's 20 mV of its rest 30 ns after a 1 mA return at every corner (signoff/pending, doc/notes/recovery-after-overload.md). The offset left there moves the 5 uA return's STOP by at most 0.13 ns. The 70 uA pair misses the project's 0.3 ns at every corner (signoff/pending).
 
 ## Frequency response and noise
 
@@ -119,15 +157,15 @@ The wake testbench writes 37 and then 200, opens a window, sends a 5 uA return 5
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| STOP delay, 5 uA return | 2.26 (ff_cold) | 2.70 | 3.30 (ss_cold) | ns |
-| STOP delay, 300 uA return | 1.23 (ff_cold) | 1.62 | 2.02 (ss_cold) | ns |
-| Walk, 5 uA against 300 uA | 1.02 (ff_cold) | 1.08 | 1.27 (ss_cold) | ns |
-| STOP pulse width, shortest | 2.35 (ss_cold) | 2.58 | 2.65 (ff_hot) | ns |
-| Start-up, LDO_EN to settled chain | 692 (ss_cold) | 754 | 786 (ff_cold) | ns |
+| STOP delay, 5 uA return | 2.26 (ff_cold) | 2.71 | 3.31 (ss_cold) | ns |
+| STOP delay, 300 uA return | 1.23 (ff_cold) | 1.62 | 2.03 (ss_cold) | ns |
+| Walk, 5 uA against 300 uA | 1.03 (ff_cold) | 1.09 | 1.28 (ss_cold) | ns |
+| STOP pulse width, shortest | 2.34 (ss_cold) | 2.58 | 2.65 (ff_hot) | ns |
+| Start-up, LDO_EN to settled chain | 693 (ss_cold) | 755 | 788 (ff_cold) | ns |
 | READY after EN_RANGE, count of 200 | 201.7 (ff_cold) | 201.8 | 202.0 (ss_cold) | cycles |
-| EN_RANGE fall to STOP low | 8.9 (tt) | 8.9 | 9.9 (ff_hot) | ns |
-| EN_RANGE fall to READY low | 10.3 (ff_hot) | 11.4 | 12.5 (ss_hot) | ns |
-| STOP low to READY low | 0.4 (ff_hot) | 2.5 | 3.2 (ss_hot) | ns |
+| EN_RANGE fall to STOP low | 4.4 (ff_hot) | 5.6 | 6.4 (ss_cold) | ns |
+| EN_RANGE fall to READY low | 6.5 (ff_hot) | 7.8 | 9.9 (ss_cold) | ns |
+| STOP low to READY low | 1.7 (ff_cold) | 2.2 | 3.5 (ss_cold) | ns |
 
 The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window times are resolved to about 0.5 ns. At ff_hot MASK, the READY delay line, STOP and READY all fell inside one solver step of 0.45 ns in a diagnostic run of the same deck, which explains the gap of 0.43 ns between STOP low and READY low there, against 2.0 to 3.2 ns at the other corners.
 
@@ -139,48 +177,50 @@ The STOP delay against amplitude comes from the model with each corner's paramet
 
 The STOP width is the time that the shaper input spends above its trip point, so it grows with the return's amplitude while the delay shrinks. A TDC that time-stamps both edges of STOP can take the walk out of the rising edge with a table from width to delay. The delay that the table gives at the measured width is subtracted from the time stamp of the rising edge.
 
+The width rises only up to 50 to 100 uA. Above that the input clamp ends every return at about the same time, whatever its amplitude, so the width falls back to 4 to 6 ns and then stays nearly flat up to 5 mA, while the delay still shrinks by about 0.2 ns. A width in that range stands for either a return of 20 to 50 uA or a large one, and the correction leaves up to 0.6 ns of walk instead of the 1.1 to 1.3 ns without it. The same sweep of the core before the clamp change (doc/data/walk_sweep.csv as committed in 80a3cf4) gave a width that rose to 10 to 11 ns at 5 mA and residuals of 0.06 to 0.18 ns, but that core lost a 5 uA return 30 ns after a 300 uA return.
+
 ![STOP delay and width against return amplitude at the five corners](datasheet_walk.png)
 
 The tables and the plot come from the walk testbench on the extracted core, one return at each of 21 amplitudes from 3 uA to 5 mA at each of the five corners, with no mismatch (`make walk-sweep`, doc/data/walk_sweep.csv, drawn by doc/plots/walk.py). The delay runs from the half height of the return to the rise of STOP through half of VDD, and the width is taken at half of VDD. The same target writes the tables below from that record.
 
-The walk is the spread of the delay, largest less smallest, over the returns from 5 uA to 1 mA. The residual is the same spread after correction, where the table's delay is interpolated linearly in width. A corner's own table gives back its own entries exactly, so each amplitude is corrected with the table of the other amplitudes. That table is twice as coarse around the amplitude, so the residual with the own table is pessimistic for a table of the sweep's spacing. At tt the tt table is the own table. The spread leaves out any offset common to every amplitude, such as the one that the tt table leaves at another corner. An amplitude is listed under "Width does not rise" when its width is not above that of every lower amplitude, because a width there stands for more than one delay.
+The walk is the spread of the delay, largest less smallest, over the returns from 5 uA to 1 mA. The residual is the same spread after correction, where the table's delay is interpolated linearly in width. A corner's own table gives back its own entries exactly, so each amplitude is corrected with the table of the other amplitudes. That table is twice as coarse around the amplitude, so the residual with the own table is pessimistic for a table of the sweep's spacing. At tt the tt table is the own table. The spread leaves out any offset common to every amplitude, such as the one that the tt table leaves at another corner. An amplitude is listed under "Width does not rise" when its width is not above that of every lower amplitude, because a width there stands for more than one delay. The tables that the residuals use hold only the amplitudes whose width rises, and a width beyond either end of a table is read as that end, as a TDC would read it.
 
 <!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->
 | Amplitude | tt width (ns) | tt delay (ns) | ss_cold width (ns) | ss_cold delay (ns) | ss_hot width (ns) | ss_hot delay (ns) | ff_cold width (ns) | ff_cold delay (ns) | ff_hot width (ns) | ff_hot delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3 uA | 1.456 | 3.348 | 0.658 | 4.343 | 0.995 | 3.989 | 1.576 | 2.935 | 0.294 | 3.693 |
-| 4 uA | 2.262 | 2.903 | 1.965 | 3.545 | 2.191 | 3.405 | 2.279 | 2.462 | 2.219 | 2.784 |
-| 5 uA | 2.594 | 2.690 | 2.360 | 3.285 | 2.630 | 3.160 | 2.610 | 2.246 | 2.679 | 2.493 |
-| 7 uA | 2.972 | 2.461 | 2.737 | 3.012 | 3.065 | 2.899 | 3.014 | 2.019 | 3.188 | 2.207 |
-| 10 uA | 3.324 | 2.284 | 3.056 | 2.802 | 3.427 | 2.698 | 3.417 | 1.849 | 3.667 | 2.000 |
-| 15 uA | 3.715 | 2.131 | 3.400 | 2.621 | 3.798 | 2.523 | 3.904 | 1.704 | 4.249 | 1.829 |
-| 20 uA | 4.046 | 2.043 | 3.643 | 2.517 | 4.072 | 2.422 | 4.342 | 1.622 | 4.757 | 1.734 |
-| 30 uA | 4.640 | 1.939 | 4.077 | 2.395 | 4.567 | 2.304 | 5.116 | 1.526 | 5.624 | 1.624 |
-| 50 uA | 5.690 | 1.834 | 4.887 | 2.271 | 5.462 | 2.185 | 6.407 | 1.429 | 7.045 | 1.515 |
-| 70 uA | 6.776 | 1.778 | 5.873 | 2.205 | 6.470 | 2.121 | 7.596 | 1.377 | 8.305 | 1.456 |
-| 100 uA | 7.851 | 1.726 | 7.383 | 2.147 | 7.713 | 2.063 | 8.713 | 1.330 | 9.102 | 1.404 |
-| 150 uA | 8.050 | 1.678 | 7.876 | 2.093 | 8.013 | 2.009 | 8.866 | 1.286 | 9.255 | 1.356 |
-| 200 uA | 8.218 | 1.650 | 8.127 | 2.062 | 8.224 | 1.977 | 9.004 | 1.260 | 9.388 | 1.327 |
-| 300 uA | 8.461 | 1.617 | 8.422 | 2.027 | 8.515 | 1.941 | 9.216 | 1.230 | 9.619 | 1.294 |
-| 500 uA | 8.719 | 1.588 | 8.704 | 1.997 | 8.823 | 1.908 | 9.445 | 1.203 | 9.887 | 1.265 |
-| 700 uA | 8.856 | 1.575 | 8.855 | 1.983 | 8.986 | 1.893 | 9.566 | 1.191 | 10.030 | 1.252 |
-| 1 mA | 8.979 | 1.565 | 8.995 | 1.971 | 9.138 | 1.880 | 9.673 | 1.182 | 10.160 | 1.241 |
-| 1.5 mA | 9.106 | 1.555 | 9.151 | 1.958 | 9.297 | 1.867 | 9.780 | 1.175 | 10.280 | 1.230 |
-| 2 mA | 9.195 | 1.548 | 9.272 | 1.949 | 9.416 | 1.858 | 9.852 | 1.170 | 10.370 | 1.223 |
-| 3 mA | 9.359 | 1.538 | 9.573 | 1.937 | 9.679 | 1.846 | 9.964 | 1.163 | 10.490 | 1.212 |
-| 5 mA | 10.330 | 1.525 | 10.860 | 1.920 | 10.900 | 1.830 | 10.630 | 1.153 | 11.120 | 1.198 |
+| 3 uA | 1.449 | 3.361 | 0.612 | 4.381 | 0.970 | 4.015 | 1.572 | 2.945 | 0.331 | 3.689 |
+| 4 uA | 2.260 | 2.914 | 1.962 | 3.560 | 2.187 | 3.421 | 2.278 | 2.471 | 2.222 | 2.792 |
+| 5 uA | 2.594 | 2.700 | 2.359 | 3.298 | 2.628 | 3.174 | 2.609 | 2.254 | 2.681 | 2.502 |
+| 7 uA | 2.973 | 2.470 | 2.739 | 3.023 | 3.067 | 2.911 | 3.014 | 2.027 | 3.190 | 2.216 |
+| 10 uA | 3.326 | 2.293 | 3.059 | 2.812 | 3.431 | 2.709 | 3.418 | 1.856 | 3.670 | 2.008 |
+| 15 uA | 3.718 | 2.139 | 3.405 | 2.630 | 3.804 | 2.533 | 3.905 | 1.710 | 4.253 | 1.836 |
+| 20 uA | 4.049 | 2.050 | 3.649 | 2.525 | 4.080 | 2.431 | 4.344 | 1.628 | 4.762 | 1.740 |
+| 30 uA | 4.646 | 1.945 | 4.085 | 2.402 | 4.579 | 2.312 | 5.118 | 1.531 | 5.623 | 1.630 |
+| 50 uA | 5.697 | 1.840 | 4.898 | 2.278 | 5.474 | 2.192 | 6.412 | 1.434 | 7.005 | 1.520 |
+| 70 uA | 6.778 | 1.783 | 5.881 | 2.211 | 6.480 | 2.127 | 7.575 | 1.382 | 6.385 | 1.461 |
+| 100 uA | 4.685 | 1.731 | 7.502 | 2.152 | 5.333 | 2.068 | 3.979 | 1.334 | 4.047 | 1.409 |
+| 150 uA | 5.848 | 1.682 | 5.689 | 2.097 | 5.462 | 2.014 | 5.732 | 1.289 | 4.930 | 1.359 |
+| 200 uA | 5.603 | 1.653 | 6.081 | 2.066 | 5.860 | 1.981 | 6.173 | 1.263 | 4.838 | 1.330 |
+| 300 uA | 5.109 | 1.620 | 5.704 | 2.030 | 5.177 | 1.944 | 5.285 | 1.233 | 4.274 | 1.297 |
+| 500 uA | 4.759 | 1.590 | 5.431 | 1.999 | 4.960 | 1.911 | 4.234 | 1.205 | 4.326 | 1.267 |
+| 700 uA | 4.753 | 1.576 | 5.391 | 1.985 | 4.961 | 1.895 | 4.035 | 1.192 | 4.390 | 1.254 |
+| 1 mA | 4.771 | 1.566 | 5.392 | 1.973 | 4.981 | 1.882 | 4.002 | 1.183 | 4.447 | 1.243 |
+| 1.5 mA | 4.798 | 1.556 | 5.404 | 1.960 | 5.012 | 1.869 | 4.005 | 1.176 | 4.502 | 1.232 |
+| 2 mA | 4.819 | 1.549 | 5.413 | 1.952 | 5.034 | 1.860 | 4.011 | 1.171 | 4.536 | 1.225 |
+| 3 mA | 4.845 | 1.541 | 5.424 | 1.941 | 5.061 | 1.849 | 4.020 | 1.165 | 4.578 | 1.215 |
+| 5 mA | 4.869 | 1.529 | 5.428 | 1.928 | 5.084 | 1.835 | 4.030 | 1.156 | 4.620 | 1.202 |
 
 | Corner | Walk, 5 uA to 1 mA (ns) | Residual, own table (ns) | Residual, tt table (ns) | No single STOP edge | Width does not rise |
 |---|---|---|---|---|---|
-| tt | 1.125 | 0.061 | 0.061 | none | none |
-| ss_cold | 1.314 | 0.065 | 0.088 | none | none |
-| ss_hot | 1.280 | 0.066 | 0.170 | none | none |
-| ff_cold | 1.064 | 0.061 | 0.176 | none | none |
-| ff_hot | 1.252 | 0.068 | 0.141 | none | none |
+| tt | 1.134 | 0.361 | 0.361 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
+| ss_cold | 1.325 | 0.284 | 0.345 | none | 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
+| ss_hot | 1.292 | 0.385 | 0.524 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
+| ff_cold | 1.071 | 0.492 | 0.513 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
+| ff_hot | 1.259 | 0.540 | 0.592 | none | 70 uA, 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
 
-The shortest STOP of the sweep was 0.294 ns wide, for 3 uA at ff_hot.
+The shortest STOP of the sweep was 0.331 ns wide, for 3 uA at ff_hot.
 
-At every corner the width rises with amplitude from the lowest amplitude that gave one STOP edge up to 5 mA.
+The width does not rise with amplitude at tt (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_cold (150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_hot (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_cold (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_hot (70 uA, 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), so the table is ambiguous there. Those amplitudes are left out of the tables that the residuals use, and their widths are read as those of narrower returns.
 <!-- end of walk tables -->
 
 ## Mask latch metastability
@@ -206,8 +246,8 @@ Not swept: 300 uA returns, mismatch, the corners other than tt, ss_cold and ff_h
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.686 (ff_hot) | mA |
-| Supply current, power-down, CLK running | 0.098 (ss_cold) | 0.126 | 0.419 (ff_hot) | uA |
+| Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.687 (ff_hot) | mA |
+| Supply current, power-down, CLK running | 0.093 (ss_cold) | 0.139 | 0.432 (ff_hot) | uA |
 
 The active current is averaged over four CLK cycles after READY and before the first return, and the power-down current over ten CLK cycles with CLK running, once VLDO has fallen below 10 mV after a window. The specification bounds the active current at tt (1.2 mA) and the power-down current at ff_hot (2 uA). The power-down current includes the sequencer's clock gate input, the only gate that CLK reaches in power-down.
 
@@ -215,7 +255,7 @@ The active current is averaged over four CLK cycles after READY and before the f
 
 ![amprel_afe layout](amprel_afe_layout.png)
 
-amprel_afe measures 258.3 um by 44.0 um (11,366 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 717 fF of wiring capacitance. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
+amprel_afe measures 263.4 um by 44.0 um (11,589 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 739 fF of wiring capacitance. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
 
 ## Model
 
@@ -234,6 +274,5 @@ model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the p
 - The bias and the LDO have no layout, so no figure includes their parasitics, and the loop phase margins are schematic figures.
 - ngspice has no periodic noise analysis and its devices are silent in transient. The noise figures are small-signal figures of the active chain, and no transient run includes noise, so the rate of false STOP edges from noise is not given.
 - The sequencer logic runs in Icarus with gates of zero delay. Its timing on silicon is covered by the flow's static timing and by the whole-circuit wake testbench at the five corners.
-- A 5 uA return shortly after a 300 uA return was not simulated on the transistors. In the model it is lost within 80 ns of the larger one.
 - The crossed corners (doc/crossed_corners.md) were run on the testbenches ac, loops, pulse and mask, not on the wake testbench.
 - Substrate coupling between tiled macros, the APD's own capacitance spread beyond 0.4 pF and temperatures outside -20 C to 85 C were not simulated.
