@@ -43,7 +43,7 @@ The core measures 263.4 um by 44.0 um (11,589 um2), and signoff extracts 739 fF 
 
 ## Results
 
-The figures below come from the CI run on a clean clone at commit 82b4743, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
+The figures below come from the CI run on a clean clone at commit e627e93, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -110,23 +110,23 @@ The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 
 
 ## CPU time
 
-The CI run at commit 82b4743 took 132 CPU minutes of user time and 28.0 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. A CI machine of 2 cores needs about 70 minutes. The times below are the wall time of each run in that run, on one thread each, taken from the times of its files.
+The CI run at commit e627e93 took 140 CPU minutes of user time and 31.0 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. An earlier run of nearly the same tree at commit 82b4743 took 132 CPU minutes, most of the difference being the wake runs. A CI machine of 2 cores needs about 75 minutes. The times below are the wall time of each run at e627e93, on one thread each, taken from the times of its files.
 
 | Run | Runs | Time a run | Total |
 |---|---|---|---|
-| wake testbench | 5 | 17.3 min | 86.5 min |
-| pulse testbench | 105 | 13 s | 23.2 min |
-| model testbench | 5 | 77 s | 6.4 min |
-| recovery testbench | 5 | 73 s | 6.0 min |
-| mask testbench | 5 | 50 s | 4.2 min |
+| wake testbench | 5 | 18.6 min | 92.8 min |
+| pulse testbench | 105 | 13 s | 22.9 min |
+| recovery testbench | 5 | 71 s | 5.9 min |
+| model testbench | 5 | 49 s | 4.1 min |
+| mask testbench | 5 | 49 s | 4.1 min |
 | `make flow` (once, before signoff) | 1 | about 2.5 min | 2.5 min |
-| ripple testbench | 5 | 24 s | 2.0 min |
-| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 1.7 min |
-| loops testbench | 5 | 11 s | 0.9 min |
-| sequencer testbench | 1 | 49 s | 0.8 min |
-| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 20 s | 0.3 min |
-| ac testbench | 5 | 4 s | 0.3 min |
-| flow testbench (timing of the routed run) and reset test | 2 | 5 s | 0.1 min |
+| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 2.4 min |
+| ripple testbench | 5 | 16 s | 1.3 min |
+| sequencer testbench | 1 | 45 s | 0.7 min |
+| loops testbench | 5 | 8 s | 0.6 min |
+| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 40 s | 0.7 min |
+| ac testbench | 5 | 3 s | 0.3 min |
+| flow testbench (timing of the routed run) and reset test | 2 | 4 s | 0.1 min |
 
 The wake testbench is listed first, so its five runs start first, and they set the wall time. It simulates about 2.1 us of the whole circuit with the routed sequencer, whose 1,638 transistors are most of the deck.
 

@@ -97,7 +97,7 @@ Every figure below comes from the sign-off testbenches at the five corners of th
 
 amprel_afe, the path from the bump node to STOP, is the netlist extracted from its drawn layout. The bias, the LDO and the routed sequencer are their SPICE netlists, and the loop phase margins are taken on the schematics of the blocks with the extracted wiring of the core as estimates. The input returns are trapezoids with 0.5 ns edges and 2.5 ns at half height, through a 0.4 pF detector and the bump.
 
-The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 82b4743. Typical is tt, and each extreme names its corner.
+The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit e627e93. Typical is tt, and each extreme names its corner.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
@@ -131,9 +131,11 @@ The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA r
 | STOP edges, 5 uA return 30 ns after 1 mA | 1 | 1 | 1 |  |
 | Added delay, 5 uA return 30 ns after 300 uA | 0.09 (ss_hot) | 0.13 | 0.27 (ff_cold) | ns |
 | Added delay, 5 uA return 30 ns after 1 mA | -0.05 (ss_cold) | 0.00 | 0.13 (ff_hot) | ns |
+| STOP edges, 5 uA return 30 ns after 70 uA | 1 | 1 | 1 |  |
+| Added delay, 5 uA return 30 ns after 70 uA | 0.41 (ss_cold) | 0.47 | 0.73 (ff_cold) | ns |
 | Added delay, 5 uA return 20 ns after 300 uA | 0.14 (ff_hot) | 0.22 | 0.57 (ss_cold) | ns |
 | Added delay, 5 uA return 20 ns after 1 mA | 0.03 (ff_cold) | 0.11 | 0.46 (ss_cold) | ns |
-| STOP pulse width, shortest, 30 ns pairs and 5 mA | 2.04 (ss_cold) | 2.31 | 2.39 (ss_hot) | ns |
+| STOP pulse width, shortest, 30 ns pairs and 5 mA | 1.40 (ff_cold) | 1.68 | 1.68 (tt) | ns |
 | Shaper input from rest, 30 ns after 1 mA | 10.8 (ss_hot) | 20.3 | 42.5 (ff_hot) | mV |
 | STOP edges, 5 mA return | 1 | 1 | 1 |  |
 | Highest IN, 5 mA return | 1.12 (ff_cold) | 1.29 | 1.39 (ss_hot) | V |
