@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import random
+import re
 import string
 import subprocess
 import sys
@@ -19,7 +20,6 @@ PERIOD = 8e-9
 CLOCK_DELAY = 7e-9
 EDGE = 0.1e-9
 PRESET_COUNT = 200
-SETTLE = 613e-9
 STEP = "0.5n"
 ANY = (5e-6, 5e-6, 300e-6, 1.5e-6)
 SMALL = (5e-6, 5e-6, 1.5e-6)
@@ -31,11 +31,24 @@ LOGIC = ["rst_n", "en_range", "wake_load"] + [f"wake_cycles{bit}" for bit in ran
 # output at tt). None is instantiated here, so the four gate cells switch in zero time.
 ICARUS = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.3", "-s", "amprel_sequencer_cosim"]
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+MODEL_SOURCE = ROOT / "model" / "amprel.va"
+SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "K": 1e3, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+
+
+def model_default(name, source=MODEL_SOURCE):
+    """Default of a real parameter of the chain model, which this testbench instantiates without overrides."""
+    pattern = rf"^\s*parameter\s+real\s+{name}\s*=\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([A-Za-z]?)\s*(?:from\b|;)"
+    found = re.search(pattern, Path(source).read_text(), re.MULTILINE)
+    if not found or (found[2] and found[2] not in SCALE):
+        raise ValueError(f"no default of {name} in {source}")
+    return float(found[1]) * SCALE.get(found[2], 1)
 
 
 class Stimulus:
-    def __init__(self, seed):
+    def __init__(self, seed, settle):
         self.random = random.Random(seed)
+        self.settle = settle
         # Inputs start high into a reset pulse after time zero. d_cosim starts its inputs at 0 and the
         # RTL's clears are edge triggered, so a reset held from time zero would clear nothing.
         self.initial = dict.fromkeys(LOGIC, 0)
@@ -72,7 +85,7 @@ class Stimulus:
     # placement of returns only, every check takes its times from the waveforms
     def ready_estimate(self, start):
         first = CLOCK_DELAY + 0.5 * EDGE + PERIOD * math.ceil((start - CLOCK_DELAY) / PERIOD)
-        return max(first + (self.count + 2) * PERIOD + 0.85e-9, first + PERIOD + SETTLE + 0.75e-9)
+        return max(first + (self.count + 2) * PERIOD + 0.85e-9, first + PERIOD + self.settle + 0.75e-9)
 
     def settling_return(self, start, ready):
         if ready - start > 200e-9:
@@ -277,11 +290,11 @@ def main():
     model = Path(arguments.model).resolve()
     rtl = Path(arguments.rtl).resolve()
 
-    stimulus = Stimulus(arguments.seed)
-    scenario(stimulus)
-    (folder / "sequencer.sp").write_text(deck(stimulus, folder / "sequencer.vvp", model))
-
     try:
+        stimulus = Stimulus(arguments.seed, model_default("t_settle"))
+        scenario(stimulus)
+        (folder / "sequencer.sp").write_text(deck(stimulus, folder / "sequencer.vvp", model))
+
         for needed in (model, rtl, kit / "sky130_fd_sc_hd.v"):
             if not needed.is_file():
                 raise RuntimeError(f"missing {needed}")

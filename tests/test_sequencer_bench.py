@@ -13,9 +13,11 @@ specification = importlib.util.spec_from_file_location("sequencer_bench", SCRIPT
 bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
 
+SETTLE = bench.model_default("t_settle")
+
 
 def stimulus(seed=bench.SEED):
-    built = bench.Stimulus(seed)
+    built = bench.Stimulus(seed, SETTLE)
     bench.scenario(built)
     return built
 
@@ -72,6 +74,35 @@ def test_scenario_starts_windows_again_after_short_gaps():
     for fall, rise in gaps:
         assert any(rise < time < rise + 10e-9 for time, _ in built.returns)
         assert not any(fall - 40e-9 < time < fall for time, _ in built.returns)
+
+
+def test_model_default_reads_a_scaled_value_and_refuses_a_missing_or_garbled_one(tmp_path):
+    source = tmp_path / "chain.va"
+    source.write_text("    parameter real t_clear = 23.95n from (0:inf);\n"
+                      "    parameter real t_settle = 729.2n from (0:inf);        // s, wake run\n"
+                      "    parameter real tz = 115.5k from (0:inf);\n"
+                      "    parameter real v_trip = 0.7997;\n"
+                      "    parameter real t_rise = 1.3x from (0:inf);\n")
+    assert bench.model_default("t_settle", source) == pytest.approx(729.2e-9, rel=1e-9)
+    assert bench.model_default("tz", source) == pytest.approx(115.5e3, rel=1e-9)
+    assert bench.model_default("v_trip", source) == pytest.approx(0.7997, rel=1e-9)
+    for name in ("t_rise", "t_fall", "t_set"):
+        with pytest.raises(ValueError):
+            bench.model_default(name, source)
+    with pytest.raises(OSError):
+        bench.model_default("t_settle", tmp_path / "missing.va")
+
+
+def test_project_model_settles_between_the_count_of_1_and_the_preset():
+    assert 2 * bench.PERIOD < SETTLE < bench.PRESET_COUNT * bench.PERIOD
+
+
+def test_ready_estimate_takes_the_settle_time_below_the_count():
+    # CLK crosses half swing at 7.05 ns + k * 8 ns, so edge 1 after 1000 ns is at 1007.05 ns
+    for settle in (SETTLE, 2 * SETTLE):
+        built = bench.Stimulus(bench.SEED, settle)
+        built.count = 1
+        assert built.ready_estimate(1000e-9) == pytest.approx(1015.05e-9 + settle + 0.75e-9, abs=1e-12)
 
 
 def test_returns_are_apart_and_two_close_returns_are_refused():

@@ -53,7 +53,7 @@ WAKE_LOAD is synchronised in two flip-flops on the load clock, which are cleared
 
 ## Testbenches
 
-The sequencer testbench, bench/sequencer.py, runs the RTL in Icarus through ngspice's d_cosim, with the Verilog-A model of the receive chain (doc/model.md) at its tt defaults in place of amprel_rx. From seed 11 it writes one deck of 40 windows, with EN_RANGE and WAKE_LOAD at random CLK phases, windows cut short, resets in three places, writes of 1, 37, 200, 255 and 0 (taken as 256), short strobes and two writes in a row, and 218 returns of 1.5, 5 and 300 uA at both ends of windows, inside them, while the chain settles and in power-down. Three windows drop EN_RANGE about 60 ns after READY for a gap of 0.5 to 0.7 ns, 0.8 to 1.2 ns or 5 to 7 ns and raise it again, with a 5 uA return just after the gap. READY falls 0.8 ns after EN_RANGE in this testbench, so the shortest gap ends while READY is still high. A second copy of the model, never masked, gives the expected STOP for every return and the settle time. The checks are in meas/sequencer.py, and each failure is counted by kind:
+The sequencer testbench, bench/sequencer.py, runs the RTL in Icarus through ngspice's d_cosim, with the Verilog-A model of the receive chain (doc/model.md) at its tt defaults in place of amprel_rx. From seed 11 it writes one deck of 40 windows, with EN_RANGE and WAKE_LOAD at random CLK phases, windows cut short, resets in three places, writes of 1, 37, 200, 255 and 0 (taken as 256), short strobes and two writes in a row, and 218 returns of 1.5, 5 and 300 uA at both ends of windows, inside them, while the chain settles and in power-down. Three windows drop EN_RANGE about 60 ns after READY for a gap of 0.5 to 0.7 ns, 0.8 to 1.2 ns or 5 to 7 ns and raise it again, with a 5 uA return just after the gap. READY falls 0.8 ns after EN_RANGE in this testbench, so the shortest gap ends while READY is still high. A second copy of the model, never masked, gives the expected STOP for every return and the settle time. Where the chain settles after the count has ended, the returns meant for the rise of READY are placed with the model's settle time, which the testbench reads from the default of t_settle in model/amprel.va, the value that both copies run with. The checks are in meas/sequencer.py, and each failure is counted by kind:
 
 | Failure | Counted when |
 |---|---|
