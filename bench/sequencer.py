@@ -85,7 +85,7 @@ class Stimulus:
     # placement of returns only, every check takes its times from the waveforms
     def ready_estimate(self, start):
         first = CLOCK_DELAY + 0.5 * EDGE + PERIOD * math.ceil((start - CLOCK_DELAY) / PERIOD)
-        return max(first + (self.count + 2) * PERIOD + 0.85e-9, first + PERIOD + self.settle + 0.75e-9)
+        return max(first + (self.count + 1) * PERIOD + 0.85e-9, first + PERIOD + self.settle + 0.75e-9)
 
     def settling_return(self, start, ready):
         if ready - start > 200e-9:

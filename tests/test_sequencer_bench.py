@@ -97,12 +97,14 @@ def test_project_model_settles_between_the_count_of_1_and_the_preset():
     assert 2 * bench.PERIOD < SETTLE < bench.PRESET_COUNT * bench.PERIOD
 
 
-def test_ready_estimate_takes_the_settle_time_below_the_count():
+def test_ready_estimate_is_edge_n_plus_2_or_the_settle_time_after_edge_2():
     # CLK crosses half swing at 7.05 ns + k * 8 ns, so edge 1 after 1000 ns is at 1007.05 ns
     for settle in (SETTLE, 2 * SETTLE):
         built = bench.Stimulus(bench.SEED, settle)
         built.count = 1
         assert built.ready_estimate(1000e-9) == pytest.approx(1015.05e-9 + settle + 0.75e-9, abs=1e-12)
+    built.count = 255
+    assert built.ready_estimate(1000e-9) == pytest.approx(1007.05e-9 + 256 * bench.PERIOD + 0.85e-9, abs=1e-12)
 
 
 def test_returns_are_apart_and_two_close_returns_are_refused():

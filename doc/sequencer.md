@@ -89,3 +89,5 @@ The CI run on a clean clone at commit 2d675d6 gave 0 failures in 250 cases of th
 At ff_hot READY fell only 0.43 ns after STOP, against 2.0 to 3.2 ns at the other corners. A diagnostic run of the same deck that also saved MASK and the delay line showed MASK, the delay line, STOP and READY all falling inside one solver step of 0.45 ns. The wake testbench resolves the end of a window to about 0.5 ns (doc/notes/wake-time-step-at-window-end.md).
 
 With the three windows restarted after a gap, a run of `make sequencer-bench` gave 0 failures in 283 cases (40 windows, 25 writes, 218 returns). In each of those windows READY and LDO_EN fell together, LDO_EN rose again on edge 2 after the new rise of EN_RANGE and STOP_EN on edge N + 2, with the partial pulse counted as the first edge where EN_RANGE rose while CLK was high. No STOP came while READY was low.
+
+A second run of that deck showed that it placed the returns meant for the rise of READY one edge late at counts of 200 and more, and with a settle time of 613 ns at counts of 1 and 37. They came 2 to 18 ns after READY or up to 70 ns before it, and in no window did a return in progress hold the mask at its opening. With edge N + 2 and the model's settle time, a run of `python3 bench/sequencer.py` gave 0 failures in the same 283 cases. Those returns came from 6 ns before to 10 ns after the rise of READY, and in eight windows a return in progress held the mask, so READY rose at the end of its STOP.
