@@ -69,7 +69,7 @@ The clock gate closes with EN_RANGE, so the end of a window runs without CLK:
 
 EN_RANGE low for any length of time ends the window in this order, even when EN_RANGE rises again before READY has fallen. The sequencer's EN_RANGE synchroniser is cleared by EN_RANGE low and sets LDO_EN again only on the second CLK edge after the next rise, so LDO_EN falls after READY and the chain powers down and starts again. A return in progress at the gap can hold READY high past that edge, and LDO_EN then stays high. The next window counts its whole wake count from its own rise of EN_RANGE, which covers the restart of the chain as it covers any start-up.
 
-A whole-circuit run on the extracted core at tt, outside the project's testbenches, held EN_RANGE low for 1 ns, 60 ns after READY. READY fell 3.0 ns later, LDO_EN fell to 0 V and VLDO dipped to 1.105 V before the chain started again. With a gap of 6 ns VLDO fell to 0.55 V at ff_hot. No STOP came after the gap at tt, ss_cold or ff_hot. The sequencer testbench checks this order for gaps of about 0.6, 1 and 6 ns (Sequencer, section Testbenches).
+The sequencer testbench checks this order on short gaps (Sequencer, section Testbenches). It runs the RTL with gates of zero delay around the chain model at tt, and it drops EN_RANGE about 60 ns after READY in three windows, for 0.62, 1.14 and 6.84 ns, with a 5 uA return about 4 ns after each gap. In a run of `python3 bench/sequencer.py` at commit 9edd823, READY fell 0.8 ns after EN_RANGE, in the shortest gap 0.2 ns after EN_RANGE had risen again, and LDO_EN fell to 0 V together with READY in all three windows. LDO_EN rose again on the second CLK edge after the new rise of EN_RANGE, 7.7 to 10.2 ns after it, and READY only on edge N + 2 of the new window, so the return after the gap gave no STOP. The chain model has no LDO, and the fall of VLDO during such a gap was not simulated in any of the project's testbenches.
 
 ### Wake count write
 
