@@ -159,3 +159,38 @@ The released circuit was run again on a clean clone and read as a designer would
      - The datasheet said that a window which starts again before READY has fallen keeps LDO_EN high. In a whole-circuit run at tt with EN_RANGE low for 1 ns, 60 ns after READY, READY fell 3.0 ns later and LDO_EN fell to 0 V, because the EN_RANGE synchroniser is cleared and needs two CLK edges to set LDO_EN again. VLDO dipped to 1.105 V, and with a gap of 6 ns it fell to 0.55 V at ff_hot. No STOP followed at tt, ss_cold or ff_hot, and the full wake count covers the restart.
      - The logic is kept, and the datasheet states the restart. A gap of any length ends the window in the usual order, and the next window counts its whole wake count from its own rise of EN_RANGE.
      - Row sequencer_bench. The sequencer testbench restarts three windows after gaps of about 0.6, 1 and 6 ns with a 5 uA return just after the gap, and checks that READY falls and stays low until edge N + 2 of the new rise, that LDO_EN falls with READY and rises again on edge 2, and that no STOP comes while READY is low.
+
+Review after the recovery work
+------------------------------
+
+The recovery work at commit 4b633b4 was run again on a clean clone and read as a designer would, and its recovery figures and open rows came out the same. Cases outside the project's benches were then run on the extracted core at the five corners: a 5 uA return 30 ns after a 3 mA return, a 5 uA return 30 ns after the second of two 1 mA returns 15 ns apart, detector capacitances of 0.3 and 0.55 pF, pulse widths of 1.5 and 5 ns, lone returns of 2.0 and 3.5 uA, and four crossed corners with 1.5 uA, 5 uA, 300 uA and 10 mA. All of them held, the pair of 1 mA returns with its 5 uA return 0.30 ns late at ff_hot. R28 to R30 are the faults that remain, and R31 was suspected and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R28
+     - serious
+     - A return just above the threshold gives a runt STOP. 3 uA gave 0.33 ns at ff_hot, 0.61 ns at ss_cold and 0.97 ns at ss_hot (walk sweep of the extracted core). The shaper has no hysteresis and amprel_stop sets no minimum width, so the TDC flip-flops that STOP clocks see a runt clock, and the falling edge that the walk correction reads means nothing there. Runs with the input noise added as a seeded current, matched to the noise analysis at the shaper input, sent trains of 30 returns. STOP came for only part of the 2.5 and 2.7 uA returns at tt and of the 3.0 and 3.1 uA returns at ff_hot, with pulses as short as 0.15 ns at tt and 0.13 ns at ff_hot, and never twice for one return.
+     - A minimum width in amprel_stop or hysteresis in the shaper. Target: every STOP 1 ns or more from the threshold to 10 mA, with the width still rising with amplitude above that floor.
+     - Project rows on the shortest STOP over returns of 2.5 to 4 uA, alone and 40 ns after a 300 uA return, in the recovery testbench at every corner. A recorded run of the pulse testbench with mismatch samples at 2.5 to 4 uA.
+   * - R29
+     - moderate
+     - A 3.5 uA return 40 ns after a 300 uA return came 0.45 ns late at ff_hot and 0.50 ns late at ff_cold, and its STOP was 0.76 ns wide at ff_hot against 1.79 ns alone. The shaper input is not yet back at its rest, so a return near the threshold has further to climb to the trip point. This is the case of recovery_settle at its most sensitive amplitude.
+     - The baseline is restored after an overload, for example by a bound on the output swing of the RGC and gain 1, so that Cc1 and Cc2 take no more charge than a linear return gives them. The floor of R28 covers the width.
+     - The recovery testbench places a 3.5 uA return 40 ns after a 300 uA return, with project rows on its STOP edges, its STOP width and its added delay.
+   * - R30
+     - moderate
+     - The STOP width rises with amplitude only up to 50 to 100 uA, and a width of 4 to 6 ns stands for a 20 to 50 uA return as well as for any return above 100 uA. The walk tables leave 0.28 to 0.54 ns after correction with each corner's own table (``make walk-sweep``).
+     - The table is made unambiguous from 3 uA to 5 mA. Either the width rises over the whole range, or an overload flag from the input clamp, on a port of its own, marks the returns where it does not and is stored by the TDC with the time stamp.
+     - The walk sweep's residual with each corner's own table (``make walk-sweep``, recorded in doc/data).
+   * - R31
+     - none
+     - Suspected only. At ff_hot GB rests 0.3 V below VLDO, so the clamp's trigger Xtp sits near conduction and a dead-zone sink of fixed size takes its leakage. A threshold mismatch of that small device could push the leakage past the sink, and the clamp's mirror would then multiply it fifteen times into IN as standing current and shot noise.
+     - None needed at the sampled spread.
+     - The ac testbench with 20 fixed-seed mismatch samples, run outside CI, gave an input noise of 108.7 to 112.0 nA at tt and 90.9 to 93.6 nA at ff_hot, against 110.6 and 92.65 nA without mismatch. It is run again when the clamp changes.
