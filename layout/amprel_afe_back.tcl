@@ -264,15 +264,22 @@ rect m3 [expr {$rofs_x - 0.2}] 0 [expr {$rofs_x + 0.2}] $yv
 set columns {
     {sn  nfet_01v8 1    0.15 active  IN      VSS}     {sp  pfet_01v8_hvt 1    0.15 active  IN      VDD}
     {dn  nfet_01v8 0.42 1    delayed IN      VSS}     {dp  pfet_01v8_hvt 0.42 0.35 delayed IN      VDD}
-    {in  nfet_01v8 1    0.15 idle    delayed VSS}     {ip  pfet_01v8     2    0.15 idle    delayed VDD}
+    {on1 nfet_01v8 1    0.15 idle    delayed VSS}     {op1 pfet_01v8     2    0.15 VDD     delayed op1}
+    {on2 nfet_01v8 1    0.15 idle    held    on2}     {}
+    {}                                                {op2 pfet_01v8     2    0.15 idle    held    op1}
+    {on3 nfet_01v8 1    0.15 VSS     timer   on2}     {}
+    {}                                                {op3 pfet_01v8     2    0.15 op1     timer   idle}
+    {in  nfet_01v8 1    0.15 held    idle    VSS}     {ip  pfet_01v8     2    0.15 held    idle    VDD}
+    {tn  nfet_01v8 1    0.15 timer   held    tr}      {tp  pfet_01v8     2    0.15 timer   held    VDD}
+    {tc  nfet_01v8 2    2    VSS     timer   VSS}     {}
     {wn1 nfet_01v8 1    0.15 wn1     IN      mask_b}  {}
     {wn2 nfet_01v8 1    0.15 wn2     idle    wn1}     {}
     {wn3 nfet_01v8 1    0.15 VSS     STOP_EN wn2}     {wp3 pfet_01v8     2    0.15 wp2     STOP_EN VDD}
-    {}                                                {wp2 pfet_01v8     2    0.15 wp1     delayed wp2}
+    {}                                                {wp2 pfet_01v8     2    0.15 wp1     held    wp2}
     {}                                                {wp1 pfet_01v8     2    0.15 mask_b  active  wp1}
     {hn1 nfet_01v8 1    0.15 hn1     MASK    mask_b}  {}
     {hn2 nfet_01v8 1    0.15 VSS     active  hn1}     {}
-    {hn3 nfet_01v8 1    0.15 hn1     delayed VSS}     {}
+    {hn3 nfet_01v8 1    0.15 hn1     held    VSS}     {}
     {}                                                {hp1 pfet_01v8     2    0.15 hp1     MASK    mask_b}
     {}                                                {hp2 pfet_01v8_hvt 1    0.15 VDD     IN      hp1}
     {}                                                {hp3 pfet_01v8     2    0.15 hp1     idle    VDD}
@@ -284,14 +291,17 @@ set columns {
     {fn2 nfet_01v8 1    0.15 fn2     RST_N   fn1}     {}
     {fn3 nfet_01v8 1    0.15 fn2     LDO_EN  VSS}     {fp2 pfet_01v8     2    0.15 VDD     LDO_EN  clear}
     {gn1 nfet_01v8 1    0.15 stop_b  MASK    gn1}     {gp1 pfet_01v8     2    0.15 stop_b  MASK    VDD}
-    {gn2 nfet_01v8 1    0.15 gn1     delayed VSS}     {gp2 pfet_01v8     2    0.15 VDD     delayed stop_b}
+    {gn2 nfet_01v8 1    0.15 gn1     held    VSS}     {gp2 pfet_01v8     2    0.15 VDD     held    stop_b}
     {drn nfet_01v8 1.5  0.15 STOP    stop_b  VSS}     {drp pfet_01v8     3    0.15 STOP    stop_b  VDD}
 }
 set ports {STOP_EN LDO_EN RST_N STOP MASK}
 
 # clear filter: the resistor split into equal segments from clear (bottom
-# left) to charge (top right), and the capacitor from clear to VSS
+# left) to charge (top right), and the capacitor from clear to VSS; the
+# timer's segment sits above them in the same array, with a dummy at each end
 set filter_n 7
+set filter_nx [expr {$filter_n + 3}]
+set timer_k [expr {$filter_n + 1}]
 set filter_l 20
 set filter_c 10
 
@@ -303,8 +313,10 @@ proc net_at {dev k rail} {
 }
 
 # columns from left to right, after the two filter drops
+set x_tr [expr {$xs + 0.75}]
 set x_clear [expr {$xs + 1.3}]
 set x_charge [expr {$xs + 1.9}]
+set reach(tr) $x_tr
 set reach(clear) $x_clear
 set reach(charge) $x_charge
 set reach(IN) $x_jog
@@ -364,8 +376,8 @@ set y_nt [expr {$yb_p + $wp + 0.5}]
 set y_charge [expr {$y_nt + 1.21}]
 set y_clear [expr {$y_charge + 0.6}]
 set y_cap [expr {$y_clear + 1.6}]
-set ya_f [expr {$y_nt + 1.435 + $filter_n * 0.415 + 0.83 + 0.41}]
-set ys2 [expr {max($y_cap + $filter_c + 0.4, $ya_f + ($filter_n + 2) * 0.415 + 0.535) + 1.01}]
+set ya_f [expr {$y_nt + 1.435 + $filter_nx * 0.415 + 0.41}]
+set ys2 [expr {max($y_cap + $filter_c + 0.4, $ya_f + $filter_nx * 0.415 + 0.535) + 1.01}]
 
 # same height as the front region, so the rails join at the abutment
 set H 44.0
@@ -446,21 +458,34 @@ rect m1 [expr {$c2 - 1.15}] [expr {$d2 - 0.6}] [expr {$c2 - 0.85}] [expr {$ys2 -
 
 # clear filter resistor, dummies at both ends, ring to the stop ring
 set xa_f [expr {$c2 + 1.0 + ($filter_l + 5.46) / 2.0 + 0.125}]
-lassign [segments filter $filter_l [expr {$filter_n + 2}] $xa_f $ya_f [expr {$filter_n - 1}]] f_left f_right f_half
+lassign [segments filter $filter_l $filter_nx $xa_f $ya_f [expr {$filter_n - 1}]] f_left f_right f_half
 set f_ring [expr {$filter_l / 2.0 + 2.73}]
 rect m1 [expr {$xa_f - $f_ring}] [expr {$ya_f + $f_half - 0.22}] [expr {$xa_f + $f_ring}] [expr {$ys2 - 0.2}]
 rect mcon [expr {$xa_f - $f_ring + 0.3}] [expr {$ya_f + $f_half - 0.17}] [expr {$xa_f + $f_ring - 0.3}] [expr {$ya_f + $f_half}]
 foreach {net k xe y} [list clear 1 [expr {$f_left + 0.3}] $y_clear \
         charge $filter_n [expr {$f_right - 0.3}] $y_charge] {
     set x_drop [set x_$net]
-    via via1 $xe [seg $ya_f [expr {$filter_n + 2}] $k]
-    rect m2 [expr {$xe - 0.16}] $y [expr {$xe + 0.16}] [seg $ya_f [expr {$filter_n + 2}] $k]
+    via via1 $xe [seg $ya_f $filter_nx $k]
+    rect m2 [expr {$xe - 0.16}] $y [expr {$xe + 0.16}] [seg $ya_f $filter_nx $k]
     rect m2 [expr {$x_drop - 0.16}] [expr {$y - 0.13}] $xe [expr {$y + 0.13}]
     rect m2 [expr {$x_drop - 0.16}] [expr {$yt_top + 0.35}] [expr {$x_drop + 0.16}] $y
     via via1 $x_drop [expr {$yt_top + 0.35}]
     rect m1 [expr {$x_drop - 0.07}] $track($net) [expr {$x_drop + 0.07}] [expr {$yt_top + 0.35}]
     via via1 $x_drop $track($net)
 }
+
+# timer segment: right end to the top dummy, left end along the top of the
+# capacitor and down to its track
+set y_timer [seg $ya_f $filter_nx $timer_k]
+set xe [expr {$xa_f + $filter_l / 2.0 + 0.9975}]
+rect li [expr {$xe - 0.5}] $y_timer [expr {$xe + 0.5}] [seg $ya_f $filter_nx [expr {$filter_nx - 1}]]
+set xe [expr {$f_left + 0.3}]
+via via1 $xe $y_timer
+rect m2 [expr {$x_tr - 0.16}] [expr {$y_timer - 0.13}] $xe [expr {$y_timer + 0.13}]
+rect m2 [expr {$x_tr - 0.16}] [expr {$yt_top + 0.35}] [expr {$x_tr + 0.16}] $y_timer
+via via1 $x_tr [expr {$yt_top + 0.35}]
+rect m1 [expr {$x_tr - 0.07}] $track(tr) [expr {$x_tr + 0.07}] [expr {$yt_top + 0.35}]
+via via1 $x_tr $track(tr)
 
 # stop ring with its own strap to the VSS rail, and the VDD well
 ring $xs $ys $xs2 $ys2
