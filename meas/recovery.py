@@ -1,4 +1,4 @@
-"""Figures of the recovery testbench: a 5 uA return after an overload, and the input node's highest voltage."""
+"""Figures of the recovery testbench: a weak return after an overload, returns near the threshold, and the input node's highest voltage."""
 
 import numpy as np
 
@@ -18,8 +18,16 @@ CASES = (
     ("300u_20ns", (300e-6, 5e-6)),
     ("1m_20ns", (1e-3, 5e-6)),
     ("10m", (10e-3,)),
+    ("2u5", (2.5e-6,)),
+    ("3u", (3e-6,)),
+    ("3u5", (3.5e-6,)),
+    ("4u", (4e-6,)),
+    ("300u_3u5_40ns", (300e-6, 3.5e-6)),
+    ("300u_2u5_40ns", (300e-6, 2.5e-6)),
 )
 STRETCH = ("300u_20ns", "1m_20ns", "10m")
+NEAR = ("2u5", "3u", "3u5", "4u")
+NEAR_AFTER = ("300u_3u5_40ns", "300u_2u5_40ns")
 
 
 def group(pulses):
@@ -58,9 +66,15 @@ def measure(table):
     stop_edges = edges.logic_edges(time, stop, swing)
     pulses = edges.high_intervals(time, stop, swing)
 
+    # a weak return after an overload is timed against the same return alone
     figures = {}
-    reference_start, reference_half, _ = cases["reference"][0]
-    reference_delay = delay_after(stop_edges, reference_half, starts[1])
+    alone = {}
+    for index, name in enumerate(names):
+        returns = cases[name]
+        if len(returns) == 1 and (name == "reference" or name in NEAR):
+            _, half, peak = returns[0]
+            alone[name] = (peak, delay_after(stop_edges, half, starts[index + 1]))
+    reference_delay = alone["reference"][1]
     if reference_delay is None:
         raise waves.WaveError("the reference return gave no STOP")
     figures["delay_reference_ns"] = reference_delay
@@ -73,8 +87,10 @@ def measure(table):
             figures[f"edges_{name}_first"] = edges.count_between(stop_edges, begin, last_start)
             figures[f"edges_{name}"] = edges.count_between(stop_edges, last_start, end)
             delay = delay_after(stop_edges, last_half, end)
-            if delay is not None:
-                figures[f"late_{name}_ns"] = delay - reference_delay
+            peak = returns[-1][2]
+            _, alone_delay = min(alone.values(), key=lambda item: abs(np.log(peak / item[0])))
+            if delay is not None and alone_delay is not None:
+                figures[f"late_{name}_ns"] = delay - alone_delay
         elif name != "reference":
             figures[f"edges_{name}"] = edges.count_between(stop_edges, begin, end)
 
@@ -85,8 +101,20 @@ def measure(table):
         ended = pulses[(pulses[:, 0] >= begin) & (pulses[:, 0] < end)]
         if len(ended):
             figures[f"stop_min_width_{name}_ns"] = float((ended[:, 1] - ended[:, 0]).min()) * 1e9
+        if name in NEAR_AFTER:
+            ended = pulses[(pulses[:, 0] >= last_start) & (pulses[:, 0] < end)]
+            if len(ended):
+                figures[f"stop_min_width_{name}_last_ns"] = float((ended[:, 1] - ended[:, 0]).min()) * 1e9
 
-    binding = [name for name in names if name not in STRETCH]
+    # returns near the threshold need not give a STOP, but every STOP that they give counts
+    for figure, keys in (("stop_min_width_near_ns", [f"stop_min_width_{name}_ns" for name in NEAR]),
+                         ("stop_min_width_near_300u_ns", [f"stop_min_width_{name}_last_ns" for name in NEAR_AFTER])):
+        widths = [figures[key] for key in keys if key in figures]
+        if not widths:
+            raise waves.WaveError(f"no return near the threshold gave a STOP for {figure}")
+        figures[figure] = min(widths)
+
+    binding = [name for name in names if name not in STRETCH and name not in NEAR and name not in NEAR_AFTER]
     widths = [figures[f"stop_min_width_{name}_ns"] for name in binding if f"stop_min_width_{name}_ns" in figures]
     if widths:
         figures["stop_min_width_ns"] = min(widths)

@@ -5,8 +5,10 @@ from meas import recovery, waves
 
 SWING = 1.8
 STARTS = {"reference": 40e-9, "300u_30ns": 240e-9, "1m_30ns": 440e-9, "70u_30ns": 640e-9, "5m": 840e-9,
-          "300u_20ns": 1040e-9, "1m_20ns": 1240e-9, "10m": 1440e-9}
-GAPS = {"300u_30ns": 30e-9, "1m_30ns": 30e-9, "70u_30ns": 30e-9, "300u_20ns": 20e-9, "1m_20ns": 20e-9}
+          "300u_20ns": 1040e-9, "1m_20ns": 1240e-9, "10m": 1440e-9, "2u5": 1640e-9, "3u": 1740e-9,
+          "3u5": 1840e-9, "4u": 1940e-9, "300u_3u5_40ns": 2040e-9, "300u_2u5_40ns": 2240e-9}
+GAPS = {"300u_30ns": 30e-9, "1m_30ns": 30e-9, "70u_30ns": 30e-9, "300u_20ns": 20e-9, "1m_20ns": 20e-9,
+        "300u_3u5_40ns": 40e-9, "300u_2u5_40ns": 40e-9}
 
 
 def trapezoid(time, start, amplitude):
@@ -19,12 +21,13 @@ def stop_pulse(time, half, delay, width):
     return SWING * np.minimum(rise, fall)
 
 
-def recovery_table(late=None, widths=None, missing=(), peaks=None, offset=0.0, amplitudes=None):
+def recovery_table(late=None, widths=None, missing=(), peaks=None, offset=0.0, amplitudes=None, delays=None):
     """Every return gives a STOP 2 ns after its half height, 3 ns wide, unless told otherwise."""
     late = late or {}
     widths = widths or {}
     peaks = peaks or {}
-    time = np.arange(0, 1600e-9, 20e-12)
+    delays = delays or {}
+    time = np.arange(0, 2400e-9, 20e-12)
     current = np.full_like(time, 3.4e-9)
     stop = np.zeros_like(time)
     node = np.full_like(time, 0.5)
@@ -39,7 +42,7 @@ def recovery_table(late=None, widths=None, missing=(), peaks=None, offset=0.0, a
             if (name, index) in missing:
                 continue
             second = index == len(starts) - 1 and len(starts) == 2
-            delay = 2e-9 + (late.get(name, 0.0) if second else 0.0)
+            delay = delays.get(name, 2e-9) + (late.get(name, 0.0) if second else 0.0)
             stop = np.maximum(stop, stop_pulse(time, begin + 0.25e-9, delay, widths.get((name, index), 3e-9)))
         if name != "reference":
             node = np.maximum(node, 0.5 + peaks.get(name, 0.2) * np.clip(1 - np.abs(time - start - 2e-9) / 2e-9, 0, 1))
@@ -74,6 +77,33 @@ def test_recovery_shortest_stop_in_either_order_and_stretch_apart():
     figures = recovery.measure(recovery_table(widths={("1m_20ns", 1): 0.6e-9}))
     assert figures["stop_min_width_ns"] == pytest.approx(2.9, abs=0.05)
     assert figures["stop_min_width_1m_20ns_ns"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_recovery_near_threshold_shortest_stop_in_either_order():
+    for first, second in (("3u", "4u"), ("4u", "3u")):
+        figures = recovery.measure(recovery_table(widths={(first, 0): 1.2e-9, (second, 0): 2.0e-9,
+                                                          ("300u_3u5_40ns", 1): 1.5e-9, ("300u_2u5_40ns", 1): 2.5e-9}))
+        assert figures["stop_min_width_near_ns"] == pytest.approx(1.1, abs=0.05)
+        assert figures["stop_min_width_near_300u_ns"] == pytest.approx(1.4, abs=0.05)
+    figures = recovery.measure(recovery_table(widths={("300u_2u5_40ns", 1): 1.0e-9, ("300u_3u5_40ns", 0): 0.5e-9}))
+    assert figures["stop_min_width_near_300u_ns"] == pytest.approx(0.9, abs=0.05)
+    assert figures["stop_min_width_ns"] == pytest.approx(2.9, abs=0.05)
+
+
+def test_recovery_near_threshold_lateness_against_the_same_return_alone():
+    figures = recovery.measure(recovery_table(delays={"3u5": 3e-9, "300u_3u5_40ns": 3e-9},
+                                              late={"300u_3u5_40ns": 0.4e-9}))
+    assert figures["late_300u_3u5_40ns_ns"] == pytest.approx(0.4, abs=0.03)
+    assert figures["late_300u_30ns_ns"] == pytest.approx(0.0, abs=0.03)
+
+
+def test_recovery_near_threshold_without_any_stop_fails():
+    lost = {(name, 0) for name in recovery.NEAR}
+    with pytest.raises(waves.WaveError):
+        recovery.measure(recovery_table(missing=lost))
+    lost = {(name, 1) for name in recovery.NEAR_AFTER}
+    with pytest.raises(waves.WaveError):
+        recovery.measure(recovery_table(missing=lost))
 
 
 def test_recovery_highest_input_in_either_order_and_stretch_apart():
