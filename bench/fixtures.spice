@@ -16,6 +16,13 @@ xff3 stop 0 0 0 vbench vbench q3 sky130_fd_sc_hd__dfxtp_1
 cwire stop 0 30f
 .ends tdc_load
 
+* tdc overload flag input: one flip-flop data pin and wire
+.subckt flag_load ovl vbench
+xff ovl_clock ovl 0 0 vbench vbench q sky130_fd_sc_hd__dfxtp_1
+vclock ovl_clock 0 0
+cwire ovl 0 20f
+.ends flag_load
+
 * logic input driver on the bench supply
 .subckt driver a y vbench
 xbuf a 0 0 vbench vbench y sky130_fd_sc_hd__buf_2

@@ -29,14 +29,14 @@ cw_nb nb 0 20f
 cw_iofs iofs 0 20f
 
 * receive chain, as in amprel_afe
-xrgc in rgc_out nb rgc_gb rgc_gcg vldo 0 amprel_rgc
+xrgc in rgc_out nb rgc_gb rgc_gcg ovl_sense vldo 0 amprel_rgc
 xcc1 g1_in rgc_out sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xgain1 g1_in g1_out g1_sum g1_gate vldo 0 amprel_gain
 xcc2 g2_in g1_out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xgain2 g2_in g2_out g2_sum g2_gate vldo 0 amprel_gain
 xrofs iofs g2_sum 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
 xshaper g2_out sh_out vldo 0 amprel_shaper
-xstop sh_out stop_en ldo_en rst_n stop mask vdd 0 amprel_stop
+xstop sh_out ovl_sense stop_en ldo_en rst_n stop mask ovl vdd 0 amprel_stop
 * wiring of the drawn core, rounded from its extraction
 cw_in in 0 14f
 cw_rgc rgc_out 0 26f
@@ -46,6 +46,7 @@ cw_g2in g2_in 0 8f
 cw_g2 g2_out 0 7f
 cw_g2f g2_out g2_sum 5f
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 
 * probes: v(b) - v(a) is the injected voltage, the current goes into b
 vp_ldo fbin fb dc 0 ac 0

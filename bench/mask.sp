@@ -72,8 +72,9 @@ ir300_5 0 apd pulse(0 300u {cycle300 + 5*period300 + 2.5n} 0.5n 0.5n 2n 1)
 if300_5 0 apd pulse(0 300u {cycle300 + 5*period300 + high300 + 0.25n} 0.5n 0.5n 2n 1)
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 xmask_load mask 0 0 vbench vbench mask_load sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * mask and STOP high at the start, as they may power up

@@ -36,8 +36,9 @@ ireturn 0 apd_source pulse(0 5u {edge + offset} 0.5n 0.5n 2n 1)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 xmask_load mask 0 0 vbench vbench mask_load sky130_fd_sc_hd__clkdlybuf4s50_1
 
 .control

@@ -25,8 +25,9 @@ xstop_en stop_en_source stop_en vbench driver
 iin 0 apd pwl(0 0 $hold 0 $hold_top 300u $hold_end 300u $hold_off 0)
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 
 .options klu
 

@@ -47,8 +47,9 @@ iin 0 apd_source pwl(0 0
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 
 .control
 set num_threads=1

@@ -16,8 +16,9 @@ xldo_en vbench ldo_en vbench driver
 xstop_en vbench stop_en vbench driver
 
 xbump apd in apd_bump
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 
 .control
 set num_threads=1

@@ -54,8 +54,9 @@ iin 0 apd_source pwl(0 0 {first_return} 0 {first_return + 0.5n} 5u {first_return
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 clk rst_n en_range wake_load w0 w1 w2 w3 w4 w5 w6 w7 stop ready amprel
+xdut in ibias vdd 0 clk rst_n en_range wake_load w0 w1 w2 w3 w4 w5 w6 w7 stop ready ovl amprel
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 xready ready 0 0 vbench vbench ready_load sky130_fd_sc_hd__inv_1
 
 * klu runs this deck of about ten thousand equations in under half the time of the default solver

@@ -24,19 +24,21 @@ iin 0 apd_source pwl(0 0 40n 0 40.5n {amplitude} 42.5n {amplitude} 43n 0)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx
+xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx
 xtdc stop vbench tdc_load
+xflag ovl vbench flag_load
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(stop) i(vreturn)
+save v(vdd) v(stop) v(ovl) i(vreturn)
 * a 0.025 ns step keeps the edges within 3 ps of a 0.01 ns run, where 0.1 ns was 9 ps off
 tran 0.025n 100n
 let vdd = v(vdd)
 let stop = v(stop)
+let ovl = v(ovl)
 let iin = i(vreturn)
-wrdata walk.txt vdd stop iin
+wrdata walk.txt vdd stop ovl iin
 .endc
 .end

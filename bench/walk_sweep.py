@@ -1,4 +1,4 @@
-"""STOP delay and width of the extracted core against return amplitude, and the walk correction drawn from them."""
+"""STOP delay, width and overload flag of the extracted core against return amplitude, and the walk correction drawn from them."""
 
 import csv
 import math
@@ -10,8 +10,9 @@ import numpy as np
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 REFERENCE = "tt"
-RESIDUAL_UA = (5.0, 1000.0)
-COLUMNS = ["corner", "amplitude_ua", "edges", "delay_ns", "width_ns"]
+RESIDUAL_UA = (5.0, 5000.0)
+COLUMNS = ["corner", "amplitude_ua", "edges", "delay_ns", "width_ns", "ovl"]
+FLAGS = (0, 1)
 SCALES = {"m": 1e3, "u": 1.0, "n": 1e-3}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BEGIN = "<!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->"
@@ -50,8 +51,10 @@ def read_figures(path):
     missing = [name for name in ("amplitude_ua", "edges") if name not in figures]
     if missing:
         raise ValueError(f"{path} printed no {' or '.join(missing)}")
-    if ("delay_ns" in figures) != ("width_ns" in figures):
-        raise ValueError(f"{path} printed a delay or a width alone")
+    if not ("delay_ns" in figures) == ("width_ns" in figures) == ("ovl" in figures):
+        raise ValueError(f"{path} printed a delay, a width or a flag without the others")
+    if figures.get("ovl", 0) not in FLAGS:
+        raise ValueError(f"{path} printed a flag that is neither 0 nor 1")
     return figures
 
 
@@ -75,7 +78,8 @@ def collect(runs, amplitudes, corners=CORNERS):
                 raise ValueError(f"{folder} holds {len(matches)} runs of {amplitude:g} uA at {corner}")
             figures = matches[0]
             rows.append([corner, f"{amplitude:.4g}", str(int(figures["edges"])),
-                         *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns"))])
+                         *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns")),
+                         str(int(figures["ovl"])) if "ovl" in figures else ""])
     return rows
 
 
@@ -88,7 +92,8 @@ def write_sweep(rows, output, command):
 
 
 def read_sweep(path, corners=CORNERS):
-    """Amplitude, edges, delay and width of each corner as arrays in rising amplitude, NaN where no STOP was measured."""
+    """Amplitude, edges, delay, width and flag of each corner as arrays in rising amplitude, NaN where no STOP
+    was measured."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if not line.startswith("#")]
@@ -106,8 +111,10 @@ def read_sweep(path, corners=CORNERS):
             values = [float(row[1]), int(row[2]), *(float(cell) if cell else math.nan for cell in row[3:])]
         except ValueError as error:
             raise ValueError(f"{path}: unparsed row {','.join(row)}") from error
-        if np.isnan(values[2]) != np.isnan(values[3]):
-            raise ValueError(f"{path}: a delay or a width alone in row {','.join(row)}")
+        if not np.isnan(values[2]) == np.isnan(values[3]) == np.isnan(values[4]):
+            raise ValueError(f"{path}: a delay, a width or a flag alone in row {','.join(row)}")
+        if not np.isnan(values[4]) and values[4] not in FLAGS:
+            raise ValueError(f"{path}: a flag that is neither 0 nor 1 in row {','.join(row)}")
         sweep[row[0]].append(values)
 
     tables = {}
@@ -118,7 +125,8 @@ def read_sweep(path, corners=CORNERS):
         if np.any(np.diff(values[:, 0]) <= 0):
             raise ValueError(f"{path} repeats an amplitude at {corner}")
         tables[corner] = {"amplitude": values[:, 0], "edges": values[:, 1].astype(int),
-                          "delay": values[:, 2], "width": values[:, 3]}
+                          "delay": values[:, 2], "width": values[:, 3],
+                          "ovl": np.where(np.isnan(values[:, 4]), -1, values[:, 4]).astype(int)}
     amplitudes = {tuple(table["amplitude"]) for table in tables.values()}
     if len(amplitudes) != 1:
         raise ValueError(f"{path} has other amplitudes at some corners")
@@ -129,22 +137,23 @@ def single(table):
     return (table["edges"] == 1) & ~np.isnan(table["delay"])
 
 
-def rising(table):
-    """Amplitudes with one STOP edge whose width is above the width of every lower such amplitude."""
-    keep = single(table)
+def rising(table, flag):
+    """Amplitudes with one STOP edge and the flag, whose width is above the width of every lower such amplitude."""
+    keep = single(table) & (table["ovl"] == flag)
     widths = np.where(keep, table["width"], -np.inf)
     previous = np.maximum.accumulate(np.concatenate([[-np.inf], widths[:-1]]))
     return keep & (widths > previous)
 
 
 def not_rising(table):
-    return table["amplitude"][single(table) & ~rising(table)]
+    kept = np.any([rising(table, flag) for flag in FLAGS], axis=0)
+    return table["amplitude"][single(table) & ~kept]
 
 
 def corrected(delay, width, table_width, table_delay):
     """Delay less the table's delay at the same width, held at the table's ends, or why there is none.
-    A TDC reads a width beyond either end as that end."""
-    if len(table_width) < 2:
+    A TDC reads a width beyond either end as that end, and a table of one entry as a constant."""
+    if len(table_width) < 1:
         return "table too short"
     if np.any(np.diff(table_width) <= 0):
         raise ValueError("a correction table must rise in width")
@@ -163,7 +172,9 @@ def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
     for corner, table in tables.items():
         keep = single(table)
         inside = (table["amplitude"] >= span[0]) & (table["amplitude"] <= span[1])
-        entry = {"no_single": table["amplitude"][~keep], "not_rising": not_rising(table)}
+        flagged = table["amplitude"][keep & (table["ovl"] == 1)]
+        entry = {"no_single": table["amplitude"][~keep], "not_rising": not_rising(table),
+                 "flagged_from": float(flagged.min()) if flagged.size else None}
         if not np.all(keep[inside]):
             entry.update(walk="no single STOP edge", own="no single STOP edge", reference="no single STOP edge")
             figures[corner] = entry
@@ -171,14 +182,16 @@ def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
 
         entry["walk"] = float(np.ptp(table["delay"][inside]))
 
-        # each amplitude against its own corner's table without that amplitude, since at its own
-        # entry the table returns the delay exactly and the residual would read zero
+        # each amplitude against its own corner's table for its flag without that amplitude, since at
+        # its own entry the table returns the delay exactly and the residual would read zero
         # The tables hold only the amplitudes whose width rises, so a width that falls back is
-        # read as the narrower return's delay, as a TDC with that table would.
+        # read as the narrower return's delay, as a TDC with that table would. A table left empty
+        # keeps its one entry, which then stands as a constant.
         own = []
         for index in np.nonzero(inside)[0]:
-            others = rising(table)
-            others[index] = False
+            others = rising(table, table["ovl"][index])
+            if np.count_nonzero(others) > 1:
+                others[index] = False
             own.append(corrected(table["delay"][index], table["width"][index],
                                  table["width"][others], table["delay"][others]))
         entry["own"] = spread(own)
@@ -187,10 +200,12 @@ def walk_figures(tables, reference=REFERENCE, span=RESIDUAL_UA):
             entry["reference"] = entry["own"]
         else:
             base = tables[reference]
-            base_keep = rising(base)
-            entry["reference"] = spread([corrected(table["delay"][index], table["width"][index],
-                                                   base["width"][base_keep], base["delay"][base_keep])
-                                         for index in np.nonzero(inside)[0]])
+            errors = []
+            for index in np.nonzero(inside)[0]:
+                base_keep = rising(base, table["ovl"][index])
+                errors.append(corrected(table["delay"][index], table["width"][index],
+                                        base["width"][base_keep], base["delay"][base_keep]))
+            entry["reference"] = spread(errors)
         figures[corner] = entry
     return figures
 
@@ -226,20 +241,22 @@ def markdown(tables, figures, reference=REFERENCE, span=RESIDUAL_UA):
         for corner in corners:
             table = tables[corner]
             if single(table)[index]:
-                cells += [f"{table['width'][index]:.3f}", f"{table['delay'][index]:.3f}"]
+                flag = " OVL" if table["ovl"][index] == 1 else ""
+                cells += [f"{table['width'][index]:.3f}{flag}", f"{table['delay'][index]:.3f}"]
             else:
                 cells += [f"{table['edges'][index]} edges", ""]
         lines.append(f"| {amplitude_text([amplitude])} | " + " | ".join(cells) + " |")
 
     low, high = amplitude_text(span[:1]), amplitude_text(span[1:])
     lines += ["", f"| Corner | Walk, {low} to {high} (ns) | Residual, own table (ns) | Residual, {reference} table (ns) "
-              "| No single STOP edge | Width does not rise |",
-              "|---|---|---|---|---|---|"]
+              "| No single STOP edge | Width does not rise | OVL from |",
+              "|---|---|---|---|---|---|---|"]
     for corner in corners:
         entry = figures[corner]
+        flagged = amplitude_text([entry["flagged_from"]]) if entry["flagged_from"] is not None else "none"
         lines.append(f"| {corner} | {figure_text(entry['walk'])} | {figure_text(entry['own'])} | "
                      f"{figure_text(entry['reference'])} | {amplitude_text(entry['no_single'])} | "
-                     f"{amplitude_text(entry['not_rising'])} |")
+                     f"{amplitude_text(entry['not_rising'])} | {flagged} |")
 
     width, corner, amplitude = shortest(tables)
     lines += ["", f"The shortest STOP of the sweep was {width:.3f} ns wide, for {amplitude_text([amplitude])} at {corner}."]
@@ -247,12 +264,13 @@ def markdown(tables, figures, reference=REFERENCE, span=RESIDUAL_UA):
     falling = [f"{corner} ({amplitude_text(figures[corner]['not_rising'])})"
                for corner in corners if figures[corner]["not_rising"].size]
     if falling:
-        lines += ["", f"The width does not rise with amplitude at {', '.join(falling)}, "
-                  "so the table is ambiguous there. Those amplitudes are left out of the tables that the "
-                  "residuals use, and their widths are read as those of narrower returns."]
+        lines += ["", f"Among the returns of one flag value the width does not rise with amplitude at "
+                  f"{', '.join(falling)}, so the table is ambiguous there. Those amplitudes are left out of the "
+                  "tables that the residuals use, and their widths are read as those of narrower returns."]
     else:
-        lines += ["", "At every corner the width rises with amplitude from the lowest amplitude "
-                  f"that gave one STOP edge up to {amplitude_text(tables[corners[0]]['amplitude'][-1:])}."]
+        lines += ["", "At every corner the width rises with amplitude among the returns of each flag value, from "
+                  "the lowest amplitude that gave one STOP edge up to "
+                  f"{amplitude_text(tables[corners[0]]['amplitude'][-1:])}."]
     return "\n".join(lines)
 
 

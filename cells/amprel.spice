@@ -3,8 +3,8 @@
 
 .subckt amprel IN IBIAS VDD VSS CLK RST_N EN_RANGE WAKE_LOAD
 + WAKE_CYCLES0 WAKE_CYCLES1 WAKE_CYCLES2 WAKE_CYCLES3 WAKE_CYCLES4 WAKE_CYCLES5 WAKE_CYCLES6 WAKE_CYCLES7
-+ STOP READY
-xrx IN IBIAS VDD VSS RST_N ldo_en stop_en STOP mask amprel_rx
++ STOP READY OVL
+xrx IN IBIAS VDD VSS RST_N ldo_en stop_en STOP mask OVL amprel_rx
 xsequencer VDD VSS CLK RST_N EN_RANGE WAKE_LOAD
 + WAKE_CYCLES0 WAKE_CYCLES1 WAKE_CYCLES2 WAKE_CYCLES3 WAKE_CYCLES4 WAKE_CYCLES5 WAKE_CYCLES6 WAKE_CYCLES7
 + mask ldo_en stop_en READY amprel_sequencer

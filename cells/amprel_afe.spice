@@ -3,10 +3,10 @@
 .include amprel_shaper.spice
 .include amprel_stop.spice
 
-.subckt amprel_afe IN NB IOFS VLDO VDD VSS RST_N LDO_EN STOP_EN STOP MASK
+.subckt amprel_afe IN NB IOFS VLDO VDD VSS RST_N LDO_EN STOP_EN STOP MASK OVL
 
 * input stage, booster loop closed on rgc_gb
-xrgc IN rgc_out NB rgc_gb rgc_gb VLDO VSS amprel_rgc
+xrgc IN rgc_out NB rgc_gb rgc_gb ovl_sense VLDO VSS amprel_rgc
 
 * gain stages
 * top plate first, bottom plates on the driven side
@@ -22,6 +22,6 @@ Xrofs IOFS g2_sum VSS sky130_fd_pr__res_high_po w=0.35 l=9.07
 
 * shaper and stop
 xshaper g2_out sh_out VLDO VSS amprel_shaper
-xstop sh_out STOP_EN LDO_EN RST_N STOP MASK VDD VSS amprel_stop
+xstop sh_out ovl_sense STOP_EN LDO_EN RST_N STOP MASK OVL VDD VSS amprel_stop
 
 .ends

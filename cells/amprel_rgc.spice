@@ -1,4 +1,4 @@
-.subckt amprel_rgc IN OUT NB GB GCG VLDO VSS
+.subckt amprel_rgc IN OUT NB GB GCG OVLI VLDO VSS
 
 * common-gate stage
 * weak inversion keeps its gate-source voltage low, which leaves room for the booster load
@@ -48,5 +48,10 @@ Xdz clg NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xcd clg clg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * drawn as six fingers
 Xcl IN clg VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* overload sense
+* A copy of the trigger current, drawn from amprel_stop's receiver at the far end of
+* the core. It carries 10 to 25 uA while the clamp conducts and nothing at rest.
+Xovl OVLI clg VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends

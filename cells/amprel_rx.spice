@@ -1,7 +1,7 @@
-.subckt amprel_rx IN IBIAS VDD VSS RST_N LDO_EN STOP_EN STOP MASK
+.subckt amprel_rx IN IBIAS VDD VSS RST_N LDO_EN STOP_EN STOP MASK OVL
 xbias VDD vldo VSS IBIAS LDO_EN nb iofs iref itail amprel_bias
 xldo VDD VSS vldo LDO_EN iref itail fb fb amprel_ldo
-xafe IN nb iofs vldo VDD VSS RST_N LDO_EN STOP_EN STOP MASK amprel_afe
+xafe IN nb iofs vldo VDD VSS RST_N LDO_EN STOP_EN STOP MASK OVL amprel_afe
 
 * wire estimates
 cw_vldo vldo VSS 40f

@@ -5,7 +5,7 @@ set rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 set core_regions {amprel_afe_front amprel_afe_back}
 set core_ports {
     amprel_afe_front {IN NB}
-    amprel_afe_back {IOFS VDD RST_N LDO_EN STOP_EN STOP MASK}
+    amprel_afe_back {IOFS VDD RST_N LDO_EN STOP_EN STOP MASK OVL}
 }
 cd $root
 
@@ -51,6 +51,9 @@ proc rect {layer x1 y1 x2 y2} {
 set y1 [lindex $port_at(amprel_afe_front,G2_IN) 1]
 set y2 [lindex $port_at(amprel_afe_back,G2_IN) 1]
 rect m2 [expr {$seam - 0.2}] [expr {min($y1, $y2)}] [expr {$seam + 0.2}] [expr {max($y1, $y2) + 0.4}]
+
+# overload sense line across the seam
+rect m4 [expr {$seam - 0.5}] 0.85 [expr {$seam + 0.5}] 1.15
 
 # ports, labelled in the top cell over the regions' own pins
 foreach region $core_regions {

@@ -293,8 +293,20 @@ set columns {
     {gn1 nfet_01v8 1    0.15 stop_b  MASK    gn1}     {gp1 pfet_01v8     2    0.15 stop_b  MASK    VDD}
     {gn2 nfet_01v8 1    0.15 gn1     held    VSS}     {gp2 pfet_01v8     2    0.15 VDD     held    stop_b}
     {drn nfet_01v8 1.5  0.15 STOP    stop_b  VSS}     {drp pfet_01v8     3    0.15 STOP    stop_b  VDD}
+    {}                                                {rd  pfet_01v8_lvt 1    0.35 OVLI    OVLI    VDD}
+    {}                                                {rm  pfet_01v8_lvt 2    0.35 ovl_set OVLI    VDD}
+    {rr  nfet_01v8 0.42 8    ovl_set LDO_EN  VSS}     {}
+    {ln1 nfet_01v8 1    0.15 ovl_b   ovl_set VSS}     {lp1 pfet_01v8     2    0.15 VDD     ovl_set lp1}
+    {ln2 nfet_01v8 1    0.15 ovl_b   OVL     ln2}     {}
+    {}                                                {lp2 pfet_01v8     2    0.15 ovl_b   OVL     lp1}
+    {ln3 nfet_01v8 1    0.15 VSS     held    ln2}     {}
+    {ln4 nfet_01v8 1    0.15 ln2     expired VSS}     {}
+    {}                                                {lp4 pfet_01v8     2    0.15 lp1     expired lp3}
+    {}                                                {lp3 pfet_01v8     2    0.15 lp3     held    ovl_b}
+    {en  nfet_01v8 0.42 0.15 expired timer   VSS}     {ep  pfet_01v8     0.42 0.15 expired timer   VDD}
+    {fn  nfet_01v8 1    0.15 OVL     ovl_b   VSS}     {fp  pfet_01v8     2    0.15 OVL     ovl_b   VDD}
 }
-set ports {STOP_EN LDO_EN RST_N STOP MASK}
+set ports {STOP_EN LDO_EN RST_N STOP MASK OVL}
 
 # clear filter: the resistor split into equal segments from clear (bottom
 # left) to charge (top right), and the capacitor from clear to VSS; the
@@ -313,10 +325,12 @@ proc net_at {dev k rail} {
 }
 
 # columns from left to right, after the two filter drops
+set x_ovl [expr {$xs + 0.2}]
 set x_tr [expr {$xs + 0.75}]
 set x_clear [expr {$xs + 1.3}]
 set x_charge [expr {$xs + 1.9}]
 set reach(tr) $x_tr
+set reach(OVLI) $x_ovl
 set reach(clear) $x_clear
 set reach(charge) $x_charge
 set reach(IN) $x_jog
@@ -432,6 +446,17 @@ foreach {n p} $columns {x lc} $place {
         rect m1 [expr {$xc - 0.07}] [tcl::mathfunc::min {*}$stops] [expr {$xc + 0.07}] [tcl::mathfunc::max {*}$stops]
         via via1 $xc $track($net)
     }
+
+    # a diode's gate and drain vias sit closer than metal1 spacing, so they merge
+    foreach k {1 2} dx [list [expr {-$lc}] $lc] {
+        foreach dev [list $n $p] rail {VSS VDD} {
+            set net [net_at $dev $k $rail]
+            if {$net ne "" && $net eq [net_at $dev 0 $rail]} {
+                rect m1 [expr {min($x, $x + $dx) - 0.13}] [expr {$track($net) - 0.16}] \
+                    [expr {max($x, $x + $dx) + 0.13}] [expr {$track($net) + 0.16}]
+            }
+        }
+    }
 }
 
 # stop tracks, IN from the shaper, ports out to the right
@@ -446,6 +471,13 @@ foreach net [array names track] {
 rect m1 [expr {$x_jog - 0.07}] $track(IN) [expr {$x_jog + 0.07}] $bus_sh
 via via1 $x_jog $track(IN)
 via via1 $x_jog $bus_sh
+
+# overload sense line from the front region, met4 over the VSS rail, then up
+# to its track in met3 across the others
+rect m4 0 0.85 [expr {$x_ovl + 0.19}] 1.15
+via via3 $x_ovl 1.0
+rect m3 [expr {$x_ovl - 0.185}] 1.0 [expr {$x_ovl + 0.185}] $track(OVLI)
+via via2 $x_ovl $track(OVLI)
 
 # clear filter capacitor: top plate to clear through an island kept clear of
 # the plates, bottom plate to the ring

@@ -147,8 +147,22 @@ foreach {y h} [list $yCl 6.0 $yCd 2.8 $yDz 1.8] {
 }
 rect m1 [expr {$xVss - 0.115}] 1.5 [expr {$xVss + 0.115}] [expr {$yDz + 1.0}]
 
+# overload sense, gate on clg, source to the ring, drain up to met4
+set wOvl 6
+lassign [place xovl nfet_01v8 2.4 [expr {[top xdz] + 1.2}] w $wOvl l 0.15 nf 1 m 1 guard 1 topc 1 botc 0] xOvl yOvl
+set yOvlG [expr {$yOvl + $wOvl / 2.0}]
+rect li [expr {$xOvl - 0.85}] [expr {$yOvl - 0.2}] [expr {$xOvl - 0.2}] [expr {$yOvl + 0.2}]
+rect m1 [expr {$xOvl - 0.145}] [expr {$yOvlG + 0.005}] [expr {$xClg + 0.15}] [expr {$yOvlG + 0.235}]
+set xOvlD [expr {$xOvl + 0.22}]
+via via1 $xOvlD [expr {$yOvl - 0.3}]
+via via2 $xOvlD [expr {$yOvl - 0.3}]
+via via3 $xOvlD [expr {$yOvl - 0.3}]
+rect m3 [expr {$xOvlD - 0.3}] [expr {$yOvl - 0.6}] [expr {$xOvlD + 0.3}] $yOvl
+via mcon $xVss $yOvl 0.17 1.8
+rect m1 [expr {$xVss - 0.115}] $yDz [expr {$xVss + 0.115}] [expr {$yOvl + 1.0}]
+
 # clg spine
-rect m1 [expr {$xClg - 0.15}] [expr {$yCl - 2.89}] [expr {$xClg + 0.15}] [expr {$yDz + 0.345}]
+rect m1 [expr {$xClg - 0.15}] [expr {$yCl - 2.89}] [expr {$xClg + 0.15}] [expr {$yOvlG + 0.235}]
 
 # turn-on device, gate on GB
 # Its n-well is on VLDO and the clamp's on IN, so it sits 1.27 um or more above the clamp.
@@ -374,6 +388,10 @@ set xG2 [expr {[right xcc2] + 1.59}]
 landing $xG2 $yCc2
 rect m4 [expr {$xCc2 + 19.3}] [expr {$yCc2 + 0.05}] [expr {$xG2 + 0.25}] [expr {$yCc2 + 0.65}]
 set width [expr {$xG2 + 1.85}]
+
+# overload sense line, met4 over the VSS rail to the back region
+wire m4 0.3 $xOvlD [expr {$yOvl - 0.3}] $xOvlD 1.0
+rect m4 [expr {$xOvlD - 0.15}] 0.85 $width 1.15
 
 # rails
 foreach layer {m1 m2} {

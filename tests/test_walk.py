@@ -13,14 +13,18 @@ def trapezoid(time, start, amplitude):
     return amplitude * np.clip(np.minimum((time - start) / 0.5e-9, (start + 3e-9 - time) / 0.5e-9), 0, 1)
 
 
-def walk_table(amplitude=5e-6, pulses=((2.7e-9, 2.4e-9),), end=100e-9):
+def walk_table(amplitude=5e-6, pulses=((2.7e-9, 2.4e-9),), end=100e-9, flag=None):
+    """flag: start and end of OVL high, from the half height of the return"""
     time = np.arange(0, end, 25e-12)
     current = trapezoid(time, 40e-9, amplitude)
     stop = np.zeros_like(time)
     half = 40.25e-9
     for delay, width in pulses:
         stop[(time >= half + delay) & (time < half + delay + width)] = SWING
-    return {"time": time, "vdd": np.full_like(time, SWING), "stop": stop, "iin": current}
+    ovl = np.zeros_like(time)
+    if flag:
+        ovl[(time >= half + flag[0]) & (time < half + flag[1])] = SWING
+    return {"time": time, "vdd": np.full_like(time, SWING), "stop": stop, "ovl": ovl, "iin": current}
 
 
 def test_walk_figures_of_a_known_pulse():
@@ -29,6 +33,23 @@ def test_walk_figures_of_a_known_pulse():
     assert figures["edges"] == 1
     assert figures["delay_ns"] == pytest.approx(1.6, abs=0.03)
     assert figures["width_ns"] == pytest.approx(8.5, abs=0.03)
+    assert figures["ovl"] == 0
+    assert "ovl_hold_ns" not in figures
+
+
+def test_walk_flag_is_read_at_the_fall_of_stop():
+    figures = walk.measure(walk_table(1e-3, ((1.5e-9, 5e-9),), flag=(0.5e-9, 7.5e-9)))
+    assert figures["ovl"] == 1
+    assert figures["ovl_hold_ns"] == pytest.approx(1.0, abs=0.03)
+    figures = walk.measure(walk_table(1e-3, ((1.5e-9, 5e-9),), flag=(0.5e-9, 6.0e-9)))
+    assert figures["ovl"] == 0
+    figures = walk.measure(walk_table(1e-3, ((1.5e-9, 5e-9),), flag=(8e-9, 9e-9)))
+    assert figures["ovl"] == 0
+
+
+def test_walk_flag_high_at_the_end_of_the_run_fails():
+    with pytest.raises(waves.WaveError):
+        walk.measure(walk_table(1e-3, ((1.5e-9, 5e-9),), flag=(0.5e-9, 100e-9)))
 
 
 def test_walk_takes_the_first_pulse_and_counts_both():
@@ -84,23 +105,25 @@ def write_run(folder, name, text):
         (run / "post.log").write_text(text)
 
 
-def log(amplitude, edges=1, delay=2.0, width=3.0):
+def log(amplitude, edges=1, delay=2.0, width=3.0, flag=0):
     text = f"amplitude_ua = {amplitude:g}\nedges = {edges}\n"
-    return text + (f"delay_ns = {delay:g}\nwidth_ns = {width:g}\n" if edges else "")
+    return text + (f"delay_ns = {delay:g}\nwidth_ns = {width:g}\novl = {flag}\n" if edges else "")
 
 
 def test_collect_rows_in_corner_and_amplitude_order(tmp_path):
-    write_run(tmp_path, "tt_amplitude_1m", log(1000, delay=1.5, width=9.0))
+    write_run(tmp_path, "tt_amplitude_1m", log(1000, delay=1.5, width=9.0, flag=1))
     write_run(tmp_path, "tt_amplitude_3u", log(3, edges=0))
     write_run(tmp_path, "ss_cold_amplitude_3u", log(3, delay=3.5, width=2.0))
     write_run(tmp_path, "ss_cold_amplitude_1m", log(1000, edges=2, delay=1.8, width=8.0))
     rows = walk_sweep.collect(tmp_path, [1000, 3], corners=("tt", "ss_cold"))
-    assert rows == [["tt", "3", "0", "", ""], ["tt", "1000", "1", "1.5", "9"],
-                    ["ss_cold", "3", "1", "3.5", "2"], ["ss_cold", "1000", "2", "1.8", "8"]]
+    assert rows == [["tt", "3", "0", "", "", ""], ["tt", "1000", "1", "1.5", "9", "1"],
+                    ["ss_cold", "3", "1", "3.5", "2", "0"], ["ss_cold", "1000", "2", "1.8", "8", "0"]]
 
 
 @pytest.mark.parametrize("text", [None, "", "walk.txt: expected one return, found 0\n",
-                                  "amplitude_ua = 3\nedges = 1\ndelay_ns = 2\n", "amplitude_ua = 3\nedges = nan\n"])
+                                  "amplitude_ua = 3\nedges = 1\ndelay_ns = 2\n", "amplitude_ua = 3\nedges = nan\n",
+                                  "amplitude_ua = 3\nedges = 1\ndelay_ns = 2\nwidth_ns = 3\n",
+                                  "amplitude_ua = 3\nedges = 1\ndelay_ns = 2\nwidth_ns = 3\novl = 2\n"])
 def test_collect_fails_on_a_failed_run(tmp_path, text):
     write_run(tmp_path, "tt_amplitude_5u", log(5))
     write_run(tmp_path, "tt_amplitude_3u", text)
@@ -125,13 +148,15 @@ def test_collect_fails_on_a_run_of_another_corner(tmp_path):
 
 
 AMPLITUDES = [3, 5, 10, 100, 1000, 5000]
+SPAN_1MA = (5.0, 1000.0)
 
 
-def sweep_text(corners):
+def sweep_text(corners, flags=None):
     lines = ["# test case", ",".join(walk_sweep.COLUMNS)]
     for corner, (edges, delays, widths) in corners.items():
-        for amplitude, count, delay, width in zip(AMPLITUDES, edges, delays, widths):
-            cells = ["", ""] if np.isnan(delay) else [f"{delay:g}", f"{width:g}"]
+        corner_flags = (flags or {}).get(corner, [0] * len(AMPLITUDES))
+        for amplitude, count, delay, width, flag in zip(AMPLITUDES, edges, delays, widths, corner_flags):
+            cells = ["", "", ""] if np.isnan(delay) else [f"{delay:g}", f"{width:g}", str(flag)]
             lines.append(",".join([corner, f"{amplitude:g}", str(count), *cells]))
     return "\n".join(lines) + "\n"
 
@@ -141,9 +166,9 @@ def linear(delay_at_zero, slope):
     return [1] * 6, list(delay_at_zero + slope * widths), list(widths)
 
 
-def tables(tmp_path, corners):
+def tables(tmp_path, corners, flags=None):
     path = tmp_path / "walk_sweep.csv"
-    path.write_text(sweep_text(corners))
+    path.write_text(sweep_text(corners, flags))
     return walk_sweep.read_sweep(path, corners=tuple(corners))
 
 
@@ -152,7 +177,7 @@ def test_residual_of_a_known_sweep(tmp_path):
     edges, delays, widths = linear(3.0, -0.1)
     bent = list(np.array(delays) - 0.1 * (np.array(widths) - 2.0) + np.array([0, 0, 0.1, 0, 0, 0]))
     sweep = tables(tmp_path, {"tt": (edges, delays, widths), "ss_cold": (edges, bent, widths)})
-    figures = walk_sweep.walk_figures(sweep)
+    figures = walk_sweep.walk_figures(sweep, span=SPAN_1MA)
     assert figures["tt"]["walk"] == pytest.approx(0.55)
     assert figures["tt"]["own"] == pytest.approx(0.0, abs=1e-9)
     assert figures["tt"]["reference"] == pytest.approx(0.0, abs=1e-9)
@@ -174,7 +199,7 @@ def test_width_that_falls_is_listed_at_its_own_corner(tmp_path):
     falls_early[3] = 2.9
     sweep = tables(tmp_path, {"tt": (edges, delays, widths), "ss_cold": (edges, delays, falls_late),
                               "ff_hot": (edges, delays, falls_early)})
-    figures = walk_sweep.walk_figures(sweep)
+    figures = walk_sweep.walk_figures(sweep, span=SPAN_1MA)
     assert list(figures["ss_cold"]["not_rising"]) == [1000]
     assert list(figures["ff_hot"]["not_rising"]) == [100]
     assert figures["tt"]["not_rising"].size == 0
@@ -210,7 +235,7 @@ def test_width_beyond_the_reference_table_is_held_at_its_end(tmp_path):
     sweep = tables(tmp_path, {"tt": (edges, delays, widths), "ff_hot": (edges, delays, wide)})
     # 5, 10 and 100 uA read 0.3 ns late inside the tt table; 1 mA, at 11 ns, reads as its 10 ns end
     # (2.0 ns) and comes 0.2 ns late
-    assert walk_sweep.walk_figures(sweep)["ff_hot"]["reference"] == pytest.approx(0.1)
+    assert walk_sweep.walk_figures(sweep, span=SPAN_1MA)["ff_hot"]["reference"] == pytest.approx(0.1)
 
 
 def test_correction_table_that_falls_is_refused():
@@ -227,7 +252,8 @@ def test_sweep_file_faults_fail(tmp_path):
     faults = [good.replace("tt,10,1,", "tt,10,one,"), good.replace("width_ns", "width"),
               "\n".join(line for line in good.splitlines() if not line.startswith("ss_cold")),
               "\n".join(line for line in good.splitlines() if not line.startswith("ss_cold,100,")),
-              good.replace("tt,10,1,2.7,3", "tt,10,1,2.7,"), good + "tt,10,1,2.7,3\n"]
+              good.replace("tt,10,1,2.7,3,0", "tt,10,1,2.7,,0"), good.replace("tt,10,1,2.7,3,0", "tt,10,1,2.7,3,"),
+              good.replace("tt,10,1,2.7,3,0", "tt,10,1,2.7,3,2"), good + "tt,10,1,2.7,3,0\n"]
     for text in faults:
         path.write_text(text)
         with pytest.raises(ValueError):
@@ -269,7 +295,38 @@ def test_reference_corner_takes_its_own_residual(tmp_path):
     edges, delays, widths = linear(3.0, -0.1)
     bent = list(np.array(delays) + np.array([0, 0, 0.1, 0, 0, 0]))
     sweep = tables(tmp_path, {"tt": (edges, bent, widths), "ss_cold": (edges, delays, widths)})
-    figures = walk_sweep.walk_figures(sweep)
+    figures = walk_sweep.walk_figures(sweep, span=SPAN_1MA)
     assert figures["tt"]["reference"] == figures["tt"]["own"]
     assert figures["tt"]["own"] == pytest.approx(0.16)
     assert figures["ss_cold"]["reference"] == pytest.approx(0.1)
+
+
+def test_flagged_returns_take_a_table_of_their_own(tmp_path):
+    # 1 and 5 mA fall back to widths of 4.0 and 4.5 ns, 1.5 and 1.4 ns late; unflagged they read off
+    # the line of the others, flagged they only miss each other by 0.1 ns either way
+    edges, delays, widths = linear(3.0, -0.1)
+    falls, late = list(widths), list(delays)
+    falls[4], falls[5] = 4.0, 4.5
+    late[4], late[5] = 1.5, 1.4
+    corners = {"tt": (edges, delays, widths), "ss_cold": (edges, late, falls)}
+    plain = walk_sweep.walk_figures(tables(tmp_path, corners))
+    assert plain["ss_cold"]["own"] == pytest.approx(1.15, abs=0.01)
+    assert plain["ss_cold"]["flagged_from"] is None
+    # 100 uA, left out, is read at the 3 uA end of its table, 0.2 ns early
+    figures = walk_sweep.walk_figures(tables(tmp_path, corners, {"ss_cold": [0, 0, 0, 0, 1, 1]}))
+    assert figures["ss_cold"]["own"] == pytest.approx(0.3)
+    assert figures["ss_cold"]["flagged_from"] == 1000
+    assert figures["ss_cold"]["not_rising"].size == 0
+    # the tt table has no flagged entry, so the flagged returns have none to be read off
+    assert figures["ss_cold"]["reference"] == "table too short"
+
+
+def test_flag_in_either_order_marks_its_rows(tmp_path):
+    edges, delays, widths = linear(3.0, -0.1)
+    for flags in ([0, 0, 0, 0, 1, 1], [0, 0, 0, 1, 1, 1]):
+        sweep = tables(tmp_path, {"tt": (edges, delays, widths)}, {"tt": flags})
+        text = walk_sweep.markdown(sweep, walk_sweep.walk_figures(sweep))
+        first = walk_sweep.amplitude_text([AMPLITUDES[flags.index(1)]])
+        summary = next(line for line in text.splitlines() if line.startswith("| tt | 0.750 |"))
+        assert summary.endswith(f"| {first} |")
+        assert text.count(" OVL |") == sum(flags)
