@@ -83,11 +83,51 @@ def collect(runs, amplitudes, corners=CORNERS):
     return rows
 
 
-def write_sweep(rows, output, command):
+def collect_samples(runs, amplitudes, samples, corners=CORNERS):
+    """One row for each corner, amplitude and mismatch sample, from the walk bench's sample runs."""
+    folder = pathlib.Path(runs) / "spec" / "walk"
+    found = {}
+    for run in sorted(folder.glob("*")):
+        match = re.fullmatch(r"(\w+?)_amplitude_[^_]+_sample_(\d+)", run.name)
+        if not match or match.group(1) not in corners:
+            raise ValueError(f"{run} is no sample run of the corners {', '.join(corners)}")
+        figures = read_figures(run / "post.log")
+        found.setdefault((match.group(1), int(match.group(2))), []).append(figures)
+
+    rows = []
+    for corner in corners:
+        for sample in range(1, samples + 1):
+            runs_of_sample = found.get((corner, sample), [])
+            for amplitude in sorted(amplitudes):
+                matches = [figures for figures in runs_of_sample if abs(figures["amplitude_ua"] / amplitude - 1) < 0.01]
+                if len(matches) != 1:
+                    raise ValueError(f"{folder} holds {len(matches)} runs of {amplitude:g} uA at {corner}, "
+                                     f"sample {sample}")
+                figures = matches[0]
+                rows.append([corner, f"{amplitude:.4g}", str(sample), str(int(figures["edges"])),
+                             *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns")),
+                             str(int(figures["ovl"])) if "ovl" in figures else ""])
+    if sum(len(value) for value in found.values()) != len(rows):
+        raise ValueError(f"{folder} holds runs of other amplitudes or samples")
+    return rows
+
+
+def sample_summary(rows):
+    """For each corner and amplitude: samples with no STOP edge, one and more, and the shortest STOP."""
+    summary = {}
+    for corner, amplitude, _, edges, _, width, _ in rows:
+        entry = summary.setdefault((corner, float(amplitude)), {"none": 0, "one": 0, "more": 0, "shortest": math.inf})
+        entry[("none", "one")[int(edges)] if int(edges) < 2 else "more"] += 1
+        if width:
+            entry["shortest"] = min(entry["shortest"], float(width))
+    return summary
+
+
+def write_sweep(rows, output, command, columns=COLUMNS):
     with open(output, "w", newline="") as handle:
         handle.write(f"# {command}\n")
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(columns)
         writer.writerows(rows)
 
 
@@ -285,14 +325,23 @@ def replace_block(document, block):
 
 def main():
     command = "make walk-sweep: " + " ".join(sys.argv[1:])
-    if len(sys.argv) == 5 and sys.argv[1] == "collect":
+    if len(sys.argv) == 6 and sys.argv[1] == "samples":
+        amplitudes = [amplitude_ua(word) for word in sys.argv[3].split(",")]
+        rows = collect_samples(sys.argv[2], amplitudes, int(sys.argv[4]))
+        write_sweep(rows, sys.argv[5], "make near-threshold: " + " ".join(sys.argv[1:]),
+                    ["corner", "amplitude_ua", "sample", *COLUMNS[2:]])
+        for (corner, amplitude), entry in sample_summary(rows).items():
+            print(f"{corner} {amplitude:g} uA: {entry['none']} without STOP, {entry['one']} with one, "
+                  f"{entry['more']} with more, shortest STOP {entry['shortest']:.3f} ns")
+    elif len(sys.argv) == 5 and sys.argv[1] == "collect":
         amplitudes = [amplitude_ua(word) for word in sys.argv[3].split(",")]
         write_sweep(collect(sys.argv[2], amplitudes), sys.argv[4], command)
     elif len(sys.argv) == 4 and sys.argv[1] == "tables":
         tables = read_sweep(sys.argv[2])
         replace_block(sys.argv[3], markdown(tables, walk_figures(tables)))
     else:
-        sys.exit("usage: walk_sweep collect RUNS AMPLITUDES OUTPUT | tables SWEEP DATASHEET")
+        sys.exit("usage: walk_sweep collect RUNS AMPLITUDES OUTPUT | tables SWEEP DATASHEET "
+                 "| samples RUNS AMPLITUDES COUNT OUTPUT")
 
 
 if __name__ == "__main__":

@@ -330,3 +330,31 @@ def test_flag_in_either_order_marks_its_rows(tmp_path):
         summary = next(line for line in text.splitlines() if line.startswith("| tt | 0.750 |"))
         assert summary.endswith(f"| {first} |")
         assert text.count(" OVL |") == sum(flags)
+
+
+def test_samples_collected_and_summed_in_either_order(tmp_path):
+    for first, second in ((0.9, 2.0), (2.0, 0.9)):
+        runs = tmp_path / str(first)
+        write_run(runs, "tt_amplitude_3u_sample_1", log(3, width=first))
+        write_run(runs, "tt_amplitude_3u_sample_2", log(3, width=second))
+        write_run(runs, "tt_amplitude_2.5u_sample_1", log(2.5, edges=0))
+        write_run(runs, "tt_amplitude_2.5u_sample_2", log(2.5, edges=2, width=1.5))
+        rows = walk_sweep.collect_samples(runs, [3, 2.5], 2, corners=("tt",))
+        assert [row[:4] for row in rows] == [["tt", "2.5", "1", "0"], ["tt", "3", "1", "1"],
+                                             ["tt", "2.5", "2", "2"], ["tt", "3", "2", "1"]]
+        summary = walk_sweep.sample_summary(rows)
+        assert summary[("tt", 3.0)] == {"none": 0, "one": 2, "more": 0, "shortest": 0.9}
+        assert summary[("tt", 2.5)] == {"none": 1, "one": 0, "more": 1, "shortest": 1.5}
+
+
+def test_samples_missing_or_extra_fail(tmp_path):
+    write_run(tmp_path, "tt_amplitude_3u_sample_1", log(3))
+    with pytest.raises(ValueError):
+        walk_sweep.collect_samples(tmp_path, [3], 2, corners=("tt",))
+    write_run(tmp_path, "tt_amplitude_3u_sample_2", log(3))
+    write_run(tmp_path, "tt_amplitude_3u_sample_3", log(3))
+    with pytest.raises(ValueError):
+        walk_sweep.collect_samples(tmp_path, [3], 2, corners=("tt",))
+    write_run(tmp_path, "tt_amplitude_4u", log(4))
+    with pytest.raises(ValueError):
+        walk_sweep.collect_samples(tmp_path, [3], 3, corners=("tt",))
