@@ -295,7 +295,7 @@ set columns {
     {drn nfet_01v8 1.5  0.15 STOP    stop_b  VSS}     {drp pfet_01v8     3    0.15 STOP    stop_b  VDD}
     {}                                                {rd  pfet_01v8_lvt 1    0.35 OVLI    OVLI    VDD}
     {}                                                {rm  pfet_01v8_lvt 2    0.35 ovl_set OVLI    VDD}
-    {rr  nfet_01v8 0.42 8    ovl_set LDO_EN  VSS}     {}
+    {rr  nfet_01v8 0.42 8    ovl_set VDD     VSS}     {}
     {ln1 nfet_01v8 1    0.15 ovl_b   ovl_set VSS}     {lp1 pfet_01v8     2    0.15 VDD     ovl_set lp1}
     {ln2 nfet_01v8 1    0.15 ovl_b   OVL     ln2}     {}
     {}                                                {lp2 pfet_01v8     2    0.15 ovl_b   OVL     lp1}
@@ -353,7 +353,7 @@ foreach {n p} $columns {
         set pn [net_at $p $k VDD]
         if {$nn ne "" && $pn ne "" && $nn ne $pn} { error "stop column [lindex $n 0]: $nn and $pn share a line" }
         foreach net [lsort -unique [list $nn $pn]] {
-            if {$net ne ""} { lappend reach($net) [expr {$x + $dx}] }
+            if {$net ni {"" VDD}} { lappend reach($net) [expr {$x + $dx}] }
         }
     }
     set x [expr {$x + $lc + 0.28}]
@@ -442,6 +442,12 @@ foreach {n p} $columns {x lc} $place {
         }
         if {$stops eq ""} continue
         set net [expr {$nn ne "" ? $nn : $pn}]
+
+        # an nmos gate on VDD, in a column with no pmos, goes straight up to the well strap
+        if {$net eq "VDD"} {
+            rect m1 [expr {$xc - 0.07}] [tcl::mathfunc::min {*}$stops] [expr {$xc + 0.07}] [expr {$y_nt + 0.2}]
+            continue
+        }
         lappend stops $track($net)
         rect m1 [expr {$xc - 0.07}] [tcl::mathfunc::min {*}$stops] [expr {$xc + 0.07}] [tcl::mathfunc::max {*}$stops]
         via via1 $xc $track($net)
