@@ -1,4 +1,4 @@
-"""STOP delay and width against return amplitude at the five corners, from the walk sweep."""
+"""STOP delay and width against return amplitude at the five corners, from the walk sweep, with the flagged returns ringed."""
 
 import argparse
 import pathlib
@@ -27,12 +27,15 @@ def main():
     figure, (delay_axes, width_axes) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner, table in tables.items():
         keep = walk_sweep.single(table)
-        delay_axes.semilogx(table["amplitude"][keep], table["delay"][keep], marker=".", linewidth=1, label=corner)
-        width_axes.semilogx(table["amplitude"][keep], table["width"][keep], marker=".", linewidth=1, label=corner)
+        for axes, name in ((delay_axes, "delay"), (width_axes, "width")):
+            line, = axes.semilogx(table["amplitude"][keep], table[name][keep], marker=".", linewidth=1, label=corner)
+            flagged = keep & (table["ovl"] == 1)
+            axes.plot(table["amplitude"][flagged], table[name][flagged], linestyle="none", marker="o",
+                      markerfacecolor="none", markeredgecolor=line.get_color())
 
     delay_axes.set_ylabel("STOP delay (ns)")
     width_axes.set_ylabel("STOP width (ns)")
-    width_axes.set_xlabel("return amplitude (uA)")
+    width_axes.set_xlabel("return amplitude (uA), rings where OVL is high")
     for axes in (delay_axes, width_axes):
         axes.grid(True, which="both", alpha=0.3)
     delay_axes.legend(fontsize=8)
