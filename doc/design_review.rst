@@ -177,20 +177,20 @@ The recovery work at commit 4b633b4 was run again on a clean clone and read as a
    * - R28
      - serious
      - A return just above the threshold gives a runt STOP. 3 uA gave 0.33 ns at ff_hot, 0.61 ns at ss_cold and 0.97 ns at ss_hot (walk sweep of the extracted core). The shaper has no hysteresis and amprel_stop sets no minimum width, so the TDC flip-flops that STOP clocks see a runt clock, and the falling edge that the walk correction reads means nothing there. Runs with the input noise added as a seeded current, matched to the noise analysis at the shaper input, sent trains of 30 returns. STOP came for only part of the 2.5 and 2.7 uA returns at tt and of the 3.0 and 3.1 uA returns at ff_hot, with pulses as short as 0.15 ns at tt and 0.13 ns at ff_hot, and never twice for one return.
-     - A minimum width in amprel_stop or hysteresis in the shaper. Target: every STOP 1 ns or more from the threshold to 10 mA, with the width still rising with amplitude above that floor.
-     - Project rows on the shortest STOP over returns of 2.5 to 4 uA, alone and 40 ns after a 300 uA return, in the recovery testbench at every corner. A recorded run of the pulse testbench with mismatch samples at 2.5 to 4 uA.
+     - A minimum width in amprel_stop. A latch holds STOP until the shaper's delayed copy has ended and an RC timer has run out, so every STOP is 1 ns or more from the threshold to 10 mA and a wider one is left as it is.
+     - Project rows on the shortest STOP over returns of 2.5 to 4 uA, alone and 40 ns after a 300 uA return, in the recovery testbench at every corner. The walk testbench with 10 fixed-seed mismatch samples at 2.5 to 4 uA at every corner, outside CI (``make near-threshold``, recorded in doc/data).
    * - R29
      - moderate
      - A 3.5 uA return 40 ns after a 300 uA return came 0.45 ns late at ff_hot and 0.50 ns late at ff_cold, and its STOP was 0.76 ns wide at ff_hot against 1.79 ns alone. The shaper input is not yet back at its rest, so a return near the threshold has further to climb to the trip point. This is the case of recovery_settle at its most sensitive amplitude.
-     - The baseline is restored after an overload, for example by a bound on the output swing of the RGC and gain 1, so that Cc1 and Cc2 take no more charge than a linear return gives them. The floor of R28 covers the width.
+     - The baseline is restored after an overload, for example by a bound on the output swing of the RGC and gain 1, so that Cc1 and Cc2 take no more charge than a linear return gives them. The floor of R28 covers the width. A bound on the RGC output referenced to a replica of its rest level was tried on the extracted core and failed (doc/notes/recovery-after-overload.md), so the case stays open.
      - The recovery testbench places a 3.5 uA return 40 ns after a 300 uA return, with project rows on its STOP edges, its STOP width and its added delay.
    * - R30
      - moderate
      - The STOP width rises with amplitude only up to 50 to 100 uA, and a width of 4 to 6 ns stands for a 20 to 50 uA return as well as for any return above 100 uA. The walk tables leave 0.28 to 0.54 ns after correction with each corner's own table (``make walk-sweep``).
-     - The table is made unambiguous from 3 uA to 5 mA. Either the width rises over the whole range, or an overload flag from the input clamp, on a port of its own, marks the returns where it does not and is stored by the TDC with the time stamp.
+     - The table is made unambiguous from 3 uA to 5 mA. Either the width rises over the whole range, or an overload flag from the input clamp, on a port of its own, marks the returns where it does not and is stored by the TDC with the time stamp. The flag (OVL) was built, and the walk sweep keeps one table for each of its values. The residual with each corner's own table is 0.23 to 0.35 ns from 5 uA to 5 mA against a target of 0.2 ns, and stays open (doc/notes/walk-table-overload-flag.md).
      - The walk sweep's residual with each corner's own table (``make walk-sweep``, recorded in doc/data).
    * - R31
      - none
      - Suspected only. At ff_hot GB rests 0.3 V below VLDO, so the clamp's trigger Xtp sits near conduction and a dead-zone sink of fixed size takes its leakage. A threshold mismatch of that small device could push the leakage past the sink, and the clamp's mirror would then multiply it fifteen times into IN as standing current and shot noise.
      - None needed at the sampled spread.
-     - The ac testbench with 20 fixed-seed mismatch samples, run outside CI, gave an input noise of 108.7 to 112.0 nA at tt and 90.9 to 93.6 nA at ff_hot, against 110.6 and 92.65 nA without mismatch. It is run again when the clamp changes.
+     - The ac testbench with 20 fixed-seed mismatch samples, run outside CI, gave an input noise of 108.7 to 112.0 nA at tt and 90.9 to 93.6 nA at ff_hot, against 110.6 and 92.65 nA without mismatch. It is run again when the clamp changes. With the overload sense device added on the clamp's mirror node, the same run (``signoff sim signoff/amprel.toml ac --corner tt,ff_hot --samples 20``) gave 108.8 to 112.9 nA at tt and 91.0 to 94.5 nA at ff_hot, against 110.4 and 92.5 nA.
