@@ -139,3 +139,27 @@ crossed: all
 
 clean:
 	rm -rf $(FLOW_BUILD) build/layout
+
+# noise estimates from .noise and trains of returns with the input noise injected, never run by CI
+NOISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+NOISE_SAMPLES ?= 20
+NOISE_RUNS := build/noise
+
+.PHONY: noise-estimates noise-trains
+
+# A missed row still leaves the figures of every run, so make goes on, and the estimate script
+# fails on any run that printed none.
+noise-estimates: layout
+	-signoff sim signoff/amprel.toml ac --corner $(NOISE_CORNERS) --samples 0 -j 2 --out $(NOISE_RUNS)/ac
+	-signoff sim signoff/amprel.toml pulse --corner $(NOISE_CORNERS) --samples $(NOISE_SAMPLES) -j 2 --out $(NOISE_RUNS)/pulse
+	mkdir -p doc/data
+	$(PYTHON) -m bench.noise_estimates $(NOISE_RUNS)/ac $(NOISE_RUNS)/pulse $(NOISE_SAMPLES) doc/data/noise_estimates.csv doc/datasheet.md
+
+noise-trains: layout
+	signoff sim corners/noise.toml noise_trains --corner tt --samples 0 -j 2 --at amplitude=0,2.3u,2.5u,2.7u,3u \
+	  --out $(NOISE_RUNS)/trains/tt
+	signoff sim corners/noise.toml noise_trains --corner ff_hot --samples 0 -j 2 --at amplitude=0,2.5u,2.7u,2.9u,3.1u \
+	  --out $(NOISE_RUNS)/trains/ff_hot
+	mkdir -p doc/data
+	$(PYTHON) -m bench.noise_trains collect $(NOISE_RUNS)/trains/tt $(NOISE_RUNS)/trains/ff_hot \
+	  doc/data/noise_trains.csv doc/datasheet.md

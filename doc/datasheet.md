@@ -151,6 +151,58 @@ The 20 ns pairs and the 10 mA return are stretch targets of the project. The sha
 
 The curves come from the ac testbench on the extracted core at the five corners (`signoff sim signoff/amprel.toml ac`, drawn by doc/plots/ac_curves.py). The transimpedance is taken from the current into IN to the shaper input, and the noise density is the output noise over the transimpedance at each frequency. The input noise in the table is the output noise from 1 MHz to 1 GHz over the midband transimpedance.
 
+## Noise and detection probability
+
+ngspice's devices make no noise in transient, so every figure of this section is an estimate from .noise, on the extracted core with the bias and the LDO from their schematics. The shaper input rests below the shaper's trip point by the offset current times the feedback resistor of gain 2, so without a return only a noise excursion across that distance can give a STOP. Rice's formula gives the rate of upward crossings of a level a by stationary Gaussian noise as nu0 exp(-a^2 / (2 sigma^2)). Here sigma is the rms noise at the shaper input and nu0 the square root of the integral of f^2 S(f) over the integral of S(f), where S(f) is the output noise density of the ac testbench and both integrals run from 1 MHz to 1 GHz. The distance a is the trip point less the rest level in the pulse testbench at the same corner.
+
+<!-- noise estimates: written by make noise-estimates from doc/data/noise_estimates.csv -->
+| Corner | Shaper input noise (mV rms) | nu0 (MHz) | Rest to trip point (mV) | Distance over rms | False STOP rate (per s) |
+|---|---|---|---|---|---|
+| tt | 12.99 | 285 | 336 | 25.9 | 2.1e-137 |
+| ss_cold | 10.23 | 254 | 272 | 26.5 | 3.9e-145 |
+| ss_hot | 12.29 | 264 | 288 | 23.5 | 9.1e-112 |
+| ff_cold | 12.23 | 302 | 385 | 31.4 | 5.0e-207 |
+| ff_hot | 11.07 | 292 | 409 | 37.0 | 7.3e-289 |
+
+| Corner | Threshold, mean of 20 samples (uA) | Mismatch spread (uA) | Input noise at the peak (uA rms) | Amplitude, 0.1 % STOP (uA) | Amplitude, 50 % STOP (uA) | Amplitude, 99.9 % STOP (uA) | STOP for 1.5 uA | No STOP for 5 uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.34 | 0.031 | 0.090 | 2.05 | 2.34 | 2.64 | 6.5e-19 | 6.2e-171 |
+| ss_cold | 2.18 | 0.038 | 0.082 | 1.90 | 2.18 | 2.46 | 2.3e-14 | 9.4e-212 |
+| ss_hot | 2.30 | 0.028 | 0.098 | 1.99 | 2.30 | 2.62 | 1.7e-15 | 1.3e-154 |
+| ff_cold | 2.54 | 0.040 | 0.080 | 2.26 | 2.54 | 2.81 | 4.5e-31 | 1.5e-165 |
+| ff_hot | 2.99 | 0.037 | 0.081 | 2.72 | 2.99 | 3.27 | 1.6e-63 | 1.3e-113 |
+<!-- end of noise estimates -->
+
+The distance is at least 23 times the rms noise at every corner, so noise alone gives no false STOP. The rate is an upper bound, because the pulse testbench reads the trip point at gain 2's input bias, about 15 mV below the shaper's own.
+
+The probability of a STOP against return amplitude combines the spread of the threshold over mismatch with the noise. The threshold is the pulse testbench's estimate, the distance over the rise of the shaper input for a 5 uA return, scaled to 5 uA. Its spread is the standard deviation over the 20 fixed-seed mismatch samples at each corner. The noise is referred to the input through the same rise, 124 to 152 kohm, so it is the noise at the peak of a return and not the midband figure of the electrical characteristics. With both taken as Gaussian and independent, a return of amplitude I gives a STOP with the probability Phi((I - threshold) / sqrt(sigma_mismatch^2 + sigma_noise^2)) in a pixel drawn at random, where Phi is the standard normal distribution. The second table gives the amplitudes for a STOP in 0.1 %, 50 % and 99.9 % of returns, the probability of a STOP for 1.5 uA and that of none for 5 uA. Noise sets most of the spread at every corner.
+
+The trains below carry the noise in transient. They run the pulse testbench's circuit with a current added at the detector node beside the returns, Gaussian noise from a fixed seed whose density is the output density of .noise at the same corner over the transimpedance, from 1 MHz to 1 GHz, written as a piecewise-linear source of 0.25 ns steps. A run without returns checks its level against .noise. Each train holds 30 returns of one amplitude, 120 ns apart. A STOP edge within 20 ns of the start of a return is counted as that return's, and any other as a false STOP.
+
+<!-- noise trains: written by make noise-trains from doc/data/noise_trains.csv -->
+| Corner | Return (uA) | Returns | No STOP | One STOP | Two or more | Shortest STOP (ns) | False STOPs between returns |
+|---|---|---|---|---|---|---|---|
+| tt | 2.3 | 30 | 30 | 0 | 0 |  | 0 |
+| tt | 2.5 | 30 | 8 | 22 | 0 | 2.41 | 0 |
+| tt | 2.7 | 30 | 0 | 30 | 0 | 2.43 | 0 |
+| tt | 3 | 30 | 0 | 30 | 0 | 2.47 | 0 |
+| ff_hot | 2.5 | 30 | 30 | 0 | 0 |  | 0 |
+| ff_hot | 2.7 | 30 | 29 | 1 | 0 | 2.31 | 0 |
+| ff_hot | 2.9 | 30 | 15 | 15 | 0 | 2.29 | 0 |
+| ff_hot | 3.1 | 30 | 0 | 30 | 0 | 2.30 | 0 |
+
+| Corner | Shaper input, transient without returns (mV rms) | .noise, 1 MHz to 1 GHz (mV rms) | Ratio | False STOPs |
+|---|---|---|---|---|
+| tt | 13.25 | 12.99 | 1.019 | 0 |
+| ff_hot | 11.08 | 11.07 | 1.001 | 0 |
+
+No run gave a STOP between returns.
+<!-- end of noise trains -->
+
+The runs without returns matched .noise within 2 %. The trains have no mismatch. At tt they put the middle of the transition near 2.45 uA, about 0.1 uA above the estimate, and at ff_hot near 2.9 uA, about 0.1 uA below it. At both corners the returns go from at most 1 STOP in 30 to 30 in 30 within 0.4 uA on the grid of 0.2 uA, as the noise alone predicts (about 0.3 uA from 3 % to 97 %). Every STOP was 2.29 ns or longer, no return gave two STOP edges, and 37 us of noise at the two corners gave no false STOP.
+
+The tables come from `make noise-estimates` (doc/data/noise_estimates.csv) and `make noise-trains` (doc/data/noise_trains.csv), run at commit 3a86178, whose amprel_stop holds every STOP for at least 1.3 ns and sets the overload flag.
+
 ## Timing
 
 ![Wake-up and end of a window at tt](datasheet_wake.png)
@@ -274,7 +326,7 @@ model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the p
 ## Not covered
 
 - The bias and the LDO have no layout, so no figure includes their parasitics, and the loop phase margins are schematic figures.
-- ngspice has no periodic noise analysis and its devices are silent in transient. The noise figures are small-signal figures of the active chain, and no transient run includes noise, so the rate of false STOP edges from noise is not given.
+- ngspice has no periodic noise analysis and its devices are silent in transient. The noise figures, the false STOP rate and the noise of the trains are estimates from .noise of the chain at rest, so they leave out noise that changes with the signal, the noise of the switching shaper and of amprel_stop, and noise from the supply.
 - The sequencer logic runs in Icarus with gates of zero delay. Its timing on silicon is covered by the flow's static timing and by the whole-circuit wake testbench at the five corners.
 - The crossed corners (doc/crossed_corners.md) were run on the testbenches ac, loops, pulse and mask, not on the wake testbench.
 - Substrate coupling between tiled macros, the APD's own capacitance spread beyond 0.4 pF and temperatures outside -20 C to 85 C were not simulated.
