@@ -22,7 +22,10 @@ Xin held idle VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * timer, high while it runs
 * An RC time of about 2 ns keeps the floor at 1.3 to 1.5 ns over the corners, because
 * the poly runs low where the transistors are slow. A long nmos alone spread twice as wide.
-Xtp timer held VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The weak pull-up sets the timer's switching point low, so held and the timer are never
+* both half on. With the pull-up at w=2 the operating point had a second solution with
+* held near mid-supply, which resolved into a STOP some nanoseconds later.
+Xtp timer held VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtn timer held tr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drawn as a segment of the clear filter's array
 Xtr tr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20

@@ -270,7 +270,7 @@ set columns {
     {on3 nfet_01v8 1    0.15 VSS     timer   on2}     {}
     {}                                                {op3 pfet_01v8     2    0.15 op1     timer   idle}
     {in  nfet_01v8 1    0.15 held    idle    VSS}     {ip  pfet_01v8     2    0.15 held    idle    VDD}
-    {tn  nfet_01v8 1    0.15 timer   held    tr}      {tp  pfet_01v8     2    0.15 timer   held    VDD}
+    {tn  nfet_01v8 1    0.15 timer   held    tr}      {tp  pfet_01v8     0.42 1    timer   held    VDD}
     {tc  nfet_01v8 2    2    VSS     timer   VSS}     {}
     {wn1 nfet_01v8 1    0.15 wn1     IN      mask_b}  {}
     {wn2 nfet_01v8 1    0.15 wn2     idle    wn1}     {}
