@@ -7,6 +7,10 @@ import string
 import subprocess
 import sys
 
+# The fits multiply long matrices, and a threaded BLAS spins every core for them while the
+# corners already run side by side. It must be set before NumPy is loaded.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np
 
 from meas import edges, model, settle, spectrum, waves
@@ -25,8 +29,16 @@ SETTLE_REFERENCE_S = 1600e-9
 WAKE_ENABLE_S = 20e-9
 HOLD_S = 80e-9
 BIAS_A = 10e-6
-THRESHOLD_STEPS = 16
-THRESHOLD_SPACING_S = 300e-9
+# returns of the threshold search, ascending, far enough apart that each has settled from the last
+# The model's ladders are finer than the transistors' and cost little, so their returns are set
+# farther apart, where the tail of the return before moves the next by far less than a step.
+THRESHOLD_BRACKET_UA = (0.25, 10.0)
+CORE_SPACING_S = 100e-9
+CORE_STEPS = (4, 5, 5)
+MODEL_SPACING_S = 300e-9
+MODEL_STEPS = (9, 9, 9)
+# window of the fits from the start of each return, which ends after the slowest STOP
+FIT_WINDOW_S = (-0.5e-9, 9.5e-9)
 
 
 class RunError(Exception):
@@ -91,16 +103,17 @@ class Corner:
         points, finish = returns(amplitudes_ua, spacing=spacing)
         if dut == "transistors":
             values = {"includes": self.includes(self.netlist, ROOT / "cells" / "amprel_rx.spice"), "load": "",
-                      "dut": "xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel_rx",
-                      "shaper": "v(xdut.xafe.g2_out)"}
+                      "dut": "xdut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel_rx\n"
+                             "xflag ovl vbench flag_load",
+                      "shaper": "v(xdut.xafe.g2_out)", "output": "v(xdut.xafe.sh_out)"}
         else:
             values = {"includes": self.includes(dut), "load": f"pre_osdi {OSDI}",
                       "dut": "ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel",
-                      "shaper": "v(ndut#shaper)"}
+                      "shaper": "v(ndut#shaper)", "output": "v(ndut#shaper_out)"}
         deck = self.fill("model_pulse.sp", returns=points, step=f"{step:.6g}", finish=f"{finish:.6g}", **values)
         table, = self.run(name, deck, ["pulse.txt"])
         time = waves.scale(table)
-        return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper"))
+        return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "output"))
 
 
 def model_pulses(folder, name, card, amplitudes_ua, vdd, spacing, step=0.05e-9):
@@ -111,7 +124,7 @@ def model_pulses(folder, name, card, amplitudes_ua, vdd, spacing, step=0.05e-9):
                        step=f"{step:.6g}", finish=f"{finish:.6g}")
     table, = corner.run(name, deck, ["pulse.txt"])
     time = waves.scale(table)
-    return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "chain"))
+    return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "chain", "output"))
 
 
 def model_card(parameters):
@@ -178,42 +191,135 @@ def characterise(corner):
     gain2 = spectrum.at_frequency(frequency, waves.column(ac, "g2_out") / waves.column(ac, "g1_out"), model.MIDBAND_HZ)
     parameters["v_limit"] = swing * abs(gain2)
 
-    # shaper from the calibration returns, never the comparison return
+    # calibration returns, never the comparison return
     # a 0.1 ns step moves the fitted delays by about 2 ps against 0.05 ns, at half the time
-    time, current, stop, shaper = corner.pulses("calibration", CALIBRATION_UA, "transistors", step=0.1e-9)
-    shaper_fit = model.fit_shaper(time, current, stop, shaper, corner.vdd, trip)
-    parameters["v_trip"] = shaper_fit["v_trip"]
-    parameters["t_rise"] = shaper_fit["t_rise"]
-    parameters["t_fall"] = shaper_fit["t_fall"]
-    figures["shaper_returns"] = shaper_fit["returns"]
-    figures["shaper_spread_ns"] = shaper_fit["rise_spread"] * 1e9
+    time, current, stop, shaper, output = corner.pulses("calibration", CALIBRATION_UA, "transistors", step=0.1e-9)
+    starts = [start for start, _, _ in model.find_returns(time, current)]
+    if len(starts) != len(CALIBRATION_UA):
+        raise ValueError(f"the calibration run gave {len(starts)} returns")
 
-    # large-signal gain, the model's linear response against the same returns
+    # threshold of the transistors, and the STOP width there as the model's floor
+    core, parameters["t_floor"], ladders = core_threshold(corner)
+
+    # large-signal gain, against the model's linear response to the same returns
     card_path = corner.folder / "amprel_linear.spice"
-    card_path.write_text(model_card(parameters))
+    card_path.write_text(model_card({**parameters, "kick": 0}))
     # Only the returns below gain 1's own compression are used, which begins near 10 uA.
-    small = time < 40e-9 + 60e-9 * sum(amplitude <= EXPANSION_UA for amplitude in CALIBRATION_UA)
-    model_time, _, _, _, linear = model_pulses(corner.folder, "linear", card_path, CALIBRATION_UA, corner.vdd, 60e-9)
-    expansion = model.fit_expansion(time[small], shaper[small], model_time, linear, parameters["v_rest"], trip)
+    small = sum(amplitude <= EXPANSION_UA for amplitude in CALIBRATION_UA)
+    model_time, _, _, _, linear, _ = model_pulses(corner.folder, "linear", card_path, CALIBRATION_UA, corner.vdd, 60e-9)
+    early = time < starts[small]
+    expansion = model.fit_expansion(time[early], shaper[early], model_time, linear, parameters["v_rest"], trip)
     parameters["expansion"] = float(np.clip(expansion, -0.5, 5))
-    return parameters, figures
+
+    # shaper output, on the calibration returns and the last ladder, which switches the shaper only just
+    top = parameters["v_top"]
+    edge = ladders[-1]
+    edge_starts = [start for start, _, _ in model.find_returns(edge["time"], edge["current"])]
+    inputs = np.vstack([model.windows(time, shaper, starts, FIT_WINDOW_S),
+                        model.windows(edge["time"], edge["shaper"], edge_starts, FIT_WINDOW_S)])
+    outputs = np.vstack([model.windows(time, output, starts, FIT_WINDOW_S),
+                         model.windows(edge["time"], edge["output"], edge_starts, FIT_WINDOW_S)]) / top
+    switch, figures["switch_fit_error"] = model.fit_switch(inputs, outputs, trip)
+    parameters.update(switch)
+
+    # stop delay behind the model's own shaper output, driven by the transistors' shaper input,
+    # so that a misfit of the output is taken up here
+    # The ladders' returns that gave STOP come closer to the trip point than any calibration
+    # return, and they alone tell the slewed node from the gates behind it.
+    calibration = model.stop_edges(time, current, stop, corner.vdd)
+    for row in calibration:
+        if row["stop_rise"] is None or row["stop_fall"] is None:
+            raise ValueError(f"the {row['amplitude'] * 1e6:.3g} uA calibration return gave no whole STOP pulse")
+    runs = [(time, shaper, calibration)]
+    for run in ladders:
+        found = model.stop_edges(run["time"], run["current"], run["stop"], corner.vdd)
+        runs.append((run["time"], run["shaper"],
+                     [row for row in found if row["stop_rise"] is not None and row["stop_fall"] is not None]))
+    rows, rises, falls = [], [], []
+    for run_time, run_shaper, fired in runs:
+        if fired:
+            rows.append(model.windows(run_time, run_shaper, [row["start"] for row in fired], FIT_WINDOW_S))
+        rises += [row["stop_rise"] - row["start"] - FIT_WINDOW_S[0] for row in fired]
+        falls += [row["stop_fall"] - row["start"] - FIT_WINDOW_S[0] for row in fired]
+    modelled = model.shaper_output(np.vstack(rows), **switch)
+    delays, error = model.fit_stop(modelled, np.array(rises), np.array(falls), parameters["t_floor"])
+    parameters.update(delays)
+    figures["stop_fit_error_ns"] = error * 1e9
+
+    # kick, the last ladder against the model's response without it
+    card_path.write_text(model_card({**parameters, "kick": 0}))
+    model_time, model_current, _, _, linear, _ = model_pulses(corner.folder, "unkicked", card_path, edge["amplitudes"],
+                                                              corner.vdd, CORE_SPACING_S)
+    model_starts = [start for start, _, _ in model.find_returns(model_time, model_current)]
+    unkicked = model.shaper_input(model.windows(model_time, linear, model_starts, FIT_WINDOW_S),
+                                  parameters["v_rest"], top, parameters["expansion"])
+    excess = model.windows(edge["time"], edge["shaper"], edge_starts, FIT_WINDOW_S) - unkicked
+    parameters.update(model.fit_kick(top * (1 - outputs[len(starts):]), excess))
+    return parameters, figures, core
 
 
-def threshold(corner, card):
-    """Least return amplitude that gives STOP in the model, by two rounds of geometric steps."""
-    low, high = 0.1, 20.0
-    for round_index in range(2):
-        amplitudes = list(np.geomspace(low, high, THRESHOLD_STEPS))
-        time, current, stop, _, _ = model_pulses(corner.folder, f"threshold{round_index}", card, amplitudes,
-                                                 corner.vdd, THRESHOLD_SPACING_S, step=0.1e-9)
-        fired = [taken for _, taken in model.first_firing(time, current, stop, corner.vdd)]
-        if len(fired) != len(amplitudes):
-            raise ValueError("the threshold run lost a return")
-        if fired[0] or not fired[-1] or any(fired[index] and not fired[index + 1] for index in range(len(fired) - 1)):
-            raise ValueError(f"STOP is not monotonic in amplitude between {low:.3g} and {high:.3g} uA")
-        index = fired.index(True)
-        low, high = amplitudes[index - 1], amplitudes[index]
-    return float(np.sqrt(low * high))
+def ladder(low, high, count, inside):
+    """Geometric amplitudes from low to high, or strictly between them."""
+    if inside:
+        return list(np.geomspace(low, high, count + 2)[1:-1])
+    return list(np.geomspace(low, high, count))
+
+
+def search(run, steps):
+    """Least return amplitude that gives STOP, in uA, by ladders of returns in one run each.
+
+    run(name, amplitudes) gives, for each return in order, whether it gave STOP and the width
+    of its STOP pulse. The first ladder spans THRESHOLD_BRACKET_UA, and each further ladder lies
+    strictly inside the bracket of the one before. Returns the threshold, taken as the geometric
+    mean of the last bracket, and the STOP width at the least amplitude that gave STOP.
+    """
+    low, high = THRESHOLD_BRACKET_UA
+    known = {}
+    for round_index, count in enumerate(steps):
+        amplitudes = ladder(low, high, count, round_index > 0)
+        results = run(f"{round_index}", amplitudes)
+        if len(results) != len(amplitudes):
+            raise ValueError(f"threshold round {round_index} lost a return")
+        known.update(zip(amplitudes, results))
+        ordered = sorted(known)
+        low, high = model.bracket(ordered, [known[amplitude][0] for amplitude in ordered])
+    return float(np.sqrt(low * high)), known[high][1]
+
+
+def firing(time, current, stop, swing):
+    """For each return, whether it gave STOP and the width of its first STOP pulse (None without one)."""
+    results = []
+    for row in model.stop_edges(time, current, stop, swing):
+        fired = row["stop_rise"] is not None
+        width = row["stop_fall"] - row["stop_rise"] if fired and row["stop_fall"] is not None else None
+        results.append((fired, width))
+    return results
+
+
+def core_threshold(corner):
+    """Threshold of the transistors, their STOP width there, and the waves of every ladder."""
+    ladders = []
+
+    def run(name, amplitudes):
+        time, current, stop, shaper, output = corner.pulses(f"core_threshold{name}", amplitudes, "transistors",
+                                                            spacing=CORE_SPACING_S, step=0.1e-9)
+        ladders.append({"time": time, "current": current, "stop": stop, "shaper": shaper, "output": output,
+                        "amplitudes": amplitudes})
+        return firing(time, current, stop, corner.vdd)
+
+    threshold, width = search(run, CORE_STEPS)
+    if width is None:
+        raise ValueError("the least return that gave STOP gave no whole STOP pulse")
+    return threshold, width, ladders
+
+
+def model_threshold(corner, card):
+    def run(name, amplitudes):
+        time, current, stop, _, _, _ = model_pulses(corner.folder, f"threshold{name}", card, amplitudes, corner.vdd,
+                                                    MODEL_SPACING_S, step=0.05e-9)
+        return firing(time, current, stop, corner.vdd)
+
+    return search(run, MODEL_STEPS)[0]
 
 
 def main():
@@ -227,14 +333,14 @@ def main():
     corner = Corner(folder, header, netlist, float(os.environ.get("SIGNOFF_VDD", "1.8")))
 
     try:
-        parameters, figures = characterise(corner)
+        parameters, figures, core = characterise(corner)
         card_path = corner.folder / "amprel_model.spice"
         card_path.write_text(model_card(parameters))
 
         # the comparison return, transistors and model
-        time, current, stop, _ = corner.pulses("transistors", [COMPARISON_UA], "transistors")
+        time, current, stop, _, _ = corner.pulses("transistors", [COMPARISON_UA], "transistors")
         transistor_delay, transistor_width = model.stop_delay(time, current, stop, corner.vdd)
-        time, current, stop, _ = corner.pulses("model", [COMPARISON_UA], str(card_path))
+        time, current, stop, _, _ = corner.pulses("model", [COMPARISON_UA], str(card_path))
         model_delay, model_width = model.stop_delay(time, current, stop, corner.vdd)
 
         # the model's own small signal and noise, and its threshold
@@ -245,7 +351,7 @@ def main():
         ratio = np.abs(waves.column(ac, "g2_out") / waves.column(ac, "vin"))
         density = np.real(waves.column(noise, "onoise")) * np.interp(np.log(noise_frequency), np.log(frequency), ratio)
         model_noise = model.noise_rms(noise_frequency, density, frequency, waves.column(ac, "g2_out"))
-        model_threshold = threshold(corner, str(card_path))
+        threshold = model_threshold(corner, str(card_path))
     except (RunError, waves.WaveError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
@@ -256,7 +362,9 @@ def main():
         "model_stop_delay_ns": model_delay * 1e9,
         "stop_width_ns": transistor_width * 1e9,
         "model_stop_width_ns": model_width * 1e9,
-        "threshold_ua": model_threshold,
+        "threshold_ua": threshold,
+        "core_threshold_ua": core,
+        "threshold_error_pct": 100 * (threshold - core) / core,
         "settle_ns": parameters["t_settle"] * 1e9,
         "model_noise_in_rms_na": model_noise * 1e9,
         **figures,
@@ -279,9 +387,17 @@ def main():
         "v_top_v": parameters["v_top"],
         "v_limit_v": parameters["v_limit"],
         "expansion_per_v": parameters["expansion"],
-        "v_trip_v": parameters["v_trip"],
+        "v_switch_v": parameters["v_switch"],
+        "w_switch_mv": parameters["w_switch"] * 1e3,
+        "t_shaper_ns": parameters["t_shaper"] * 1e9,
+        "knee": parameters["knee"],
+        "kick": parameters["kick"],
+        "t_kick_ns": parameters["t_kick"] * 1e9,
+        "t_kick_decay_ns": parameters["t_kick_decay"] * 1e9,
         "t_rise_ns": parameters["t_rise"] * 1e9,
         "t_fall_ns": parameters["t_fall"] * 1e9,
+        "t_gates_ns": parameters["t_gates"] * 1e9,
+        "t_floor_ns": parameters["t_floor"] * 1e9,
         "i_active_ma": parameters["i_active"] * 1e3,
         "t_clear_ns": parameters["t_clear"] * 1e9,
         "r_bias_kohm": parameters["r_bias"] / 1e3,

@@ -22,12 +22,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 $load
-save v(stop) i(vreturn) v(ndut#shaper) v(ndut#pole)
+save v(stop) i(vreturn) v(ndut#shaper) v(ndut#pole) v(ndut#shaper_out)
 tran $step $finish
 let stop = v(stop)
 let iin = i(vreturn)
 let shaper = v(ndut#shaper)
 let chain = v(ndut#pole)
-wrdata pulse.txt stop iin shaper chain
+let output = v(ndut#shaper_out)
+wrdata pulse.txt stop iin shaper chain output
 .endc
 .end

@@ -26,11 +26,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 $load
-save v(stop) i(vreturn) $shaper
+save v(stop) i(vreturn) $shaper $output
 tran $step $finish
 let stop = v(stop)
 let iin = i(vreturn)
 let shaper = $shaper
-wrdata pulse.txt stop iin shaper
+let output = $output
+wrdata pulse.txt stop iin shaper output
 .endc
 .end

@@ -1,5 +1,7 @@
 """Parameters of the receive chain model from simulations of the transistors."""
 
+import math
+
 import numpy as np
 
 from meas import edges, pulse, spectrum, waves
@@ -12,6 +14,16 @@ RISE_HZ = 1e9
 # the source current of a return, with no dark current under it
 ACTIVE_A = 20e-9
 EXPANSION_GRID_S = 10e-12
+FIT_GRID_S = 10e-12
+# more than twice the worst misfit of the five corners
+SWITCH_FIT_FAILED = 0.1
+STOP_FIT_FAILED_NS = 0.2
+STOP_GATE_SHARES = (0.05, 0.2, 0.4)
+# as model/amprel.va
+STOP_KNEE = 0.05
+LEAK = 0.02
+KICK_RISE_S = np.geomspace(0.05e-9, 1e-9, 14)
+KICK_DECAY_S = np.geomspace(0.5e-9, 10e-9, 14)
 
 
 def transfer(frequency, tz, f_low1, f_low2, f_zero, f_pair1, q_pair1, f_pair2, q_pair2, f_pole):
@@ -196,13 +208,14 @@ def find_returns(time, current):
     return [(float(start), float(half), float(peak)) for start, half, peak in found]
 
 
-def return_edges(time, current, stop, shaper, swing, level):
-    """For each return: half-height time, STOP rise and fall, and where the shaper input crosses level.
+def stop_edges(time, current, stop, swing):
+    """For each return: its amplitude, start and half-height time, and the rise and fall of its first STOP.
 
-    Entries are None where STOP or the shaper input does not cross within the return's window,
-    which ends at the next return or at the end of the run.
+    The STOP edges are None where STOP does not cross within the return's window, which ends at
+    the next return or at the end of the run.
     """
     time = np.asarray(time, dtype=float)
+    stop = np.asarray(stop, dtype=float)
     found = find_returns(time, np.asarray(current, dtype=float))
     starts = [start for start, _, _ in found] + [time[-1]]
     rows = []
@@ -212,58 +225,219 @@ def return_edges(time, current, stop, shaper, swing, level):
         rises = edges.logic_edges(span, stop[window], swing)
         falls = edges.falling_edges(span, stop[window], 0.5 * swing, 0.6 * swing)
         falls = falls[falls > rises[0]] if len(rises) else falls[:0]
-        up = edges.rising_edges(span, shaper[window], level, level - 0.01)
-        down = edges.falling_edges(span, shaper[window], level, level + 0.01)
-        down = down[down > up[0]] if len(up) else down[:0]
-        slope = None
-        if len(up):
-            index_up = int(np.searchsorted(span, up[0]))
-            low, high = max(index_up - 2, 0), min(index_up + 2, len(span) - 1)
-            slope = float((shaper[window][high] - shaper[window][low]) / (span[high] - span[low]))
         rows.append({
             "amplitude": float(peak),
+            "start": float(start),
             "half": float(half),
             "stop_rise": float(rises[0]) if len(rises) else None,
             "stop_fall": float(falls[0]) if len(falls) else None,
-            "cross_up": float(up[0]) if len(up) else None,
-            "cross_down": float(down[0]) if len(down) else None,
-            "slope": slope,
         })
     return rows
 
 
-def fit_shaper(time, current, stop, shaper, swing, trip):
-    """Trip point and rise and fall delays of a comparator that stands for the shaper and STOP.
+def windows(time, wave, starts, span):
+    """Rows of wave resampled on FIT_GRID_S from each start, over span relative to it."""
+    grid = span[0] + FIT_GRID_S * np.arange(round((span[1] - span[0]) / FIT_GRID_S))
+    time = np.asarray(time, dtype=float)
+    if starts[0] + span[0] < time[0] or starts[-1] + span[1] > time[-1]:
+        raise ValueError("a fitting window runs past the ends of the run")
+    return np.array([np.interp(start + grid, time, np.asarray(wave, dtype=float)) for start in starts])
 
-    The delay from the shaper input crossing trip to the STOP edge is fitted as d0 + dv / slope over
-    the returns that gave STOP, which places the comparator's trip dv above trip. The rise and fall
-    delays are then the mean delays from crossing trip + dv.
+
+def shaper_input(chain, rest, top, expansion):
+    """The model's shaper input without its kick, from the output of its linear chain."""
+    chain = np.asarray(chain, dtype=float)
+    expanded = chain * (1 + expansion * chain)
+    ratio = (expanded / (top - rest)) ** 2
+    above = rest + expanded / (1 + ratio ** 3) ** (1 / 6)
+    return np.where(chain > 0, above, rest + rest * np.tanh(np.minimum(chain, 0) / rest))
+
+
+def shaper_output(shaper, v_switch, w_switch, t_shaper, knee):
+    """The model's shaper output, 1 idle and 0 active, for rows of shaper input on FIT_GRID_S.
+
+    The same equation as the model's, taken in midpoint steps from the idle level.
     """
-    first = return_edges(time, current, stop, shaper, swing, trip)
-    usable = [row for row in first if row["stop_rise"] is not None and row["cross_up"] is not None
-              and row["slope"] and row["slope"] > 0]
-    if len(usable) < 2:
-        raise ValueError(f"only {len(usable)} returns gave STOP and crossed the trip point")
-    slope = np.array([row["slope"] for row in usable])
-    delay = np.array([row["stop_rise"] - row["cross_up"] for row in usable])
-    basis = np.vstack([np.ones_like(slope), 1 / slope]).T
-    (_, offset), *_ = np.linalg.lstsq(basis, delay, rcond=None)
+    pull_down = 0.5 * (1 + np.tanh((np.atleast_2d(shaper) - v_switch) / w_switch))
+    step = float(FIT_GRID_S / t_shaper)
+    knee = float(knee)
+    tanh = math.tanh
+    output = []
+    # plain floats, because numpy's scalars would make this loop several times slower
+    for drive in pull_down.tolist():
+        level = 1.0
+        previous = drive[0]
+        row = []
+        for present in drive:
+            middle = 0.5 * (previous + present)
+            half = level + 0.5 * step * ((1 - previous) * tanh((1 - level) / knee) - previous * tanh(level / knee)
+                                         + LEAK * (1 - previous - level))
+            level += step * ((1 - middle) * tanh((1 - half) / knee) - middle * tanh(half / knee)
+                             + LEAK * (1 - middle - half))
+            row.append(level)
+            previous = present
+        output.append(row)
+    return np.array(output)
 
-    level = trip + offset
-    second = return_edges(time, current, stop, shaper, swing, level)
-    rises = [row["stop_rise"] - row["cross_up"] for row in second
-             if row["stop_rise"] is not None and row["cross_up"] is not None]
-    falls = [row["stop_fall"] - row["cross_down"] for row in second
-             if row["stop_fall"] is not None and row["cross_down"] is not None]
-    if len(rises) < 2 or len(falls) < 2:
-        raise ValueError("too few returns cross the fitted trip point")
-    return {"v_trip": float(level), "t_rise": float(np.mean(rises)), "t_fall": float(np.mean(falls)),
-            "rise_spread": float(np.ptp(rises)), "returns": len(rises)}
+
+def fit_switch(shaper, output, trip):
+    """Switching point, width, time constant and knee of the shaper output from rows of its input and output.
+
+    The output is normalized to 1 idle. The fit starts from the static trip point trip and must
+    come within SWITCH_FIT_FAILED rms of the output.
+    """
+    shaper = np.atleast_2d(shaper)
+    output = np.atleast_2d(output)
+
+    def residual(values):
+        return (shaper_output(shaper, values[0], *np.exp(values[1:])) - output).ravel()
+
+    values = least_squares(residual, [trip, np.log(0.05), np.log(0.3e-9), np.log(0.2)], iterations=40)
+    error = float(np.sqrt(np.mean(residual(values) ** 2)))
+    if not np.isfinite(error) or error > SWITCH_FIT_FAILED:
+        raise ValueError(f"the shaper output fit failed, {error:.3f} rms of its swing")
+    fitted = dict(zip(("v_switch", "w_switch", "t_shaper", "knee"), [float(values[0]), *np.exp(values[1:])]))
+    return fitted, error
+
+
+def band_pass(wave, rise, decay):
+    """First-order low-pass of rows of wave on FIT_GRID_S at rise, less its own low-pass at decay.
+
+    rise and decay may be arrays of equal shape, which become leading axes of the result.
+    """
+    wave = np.atleast_2d(wave)
+    rise = np.asarray(rise, dtype=float)[..., None]
+    decay = np.asarray(decay, dtype=float)[..., None]
+    first = np.exp(-FIT_GRID_S / rise)
+    second = np.exp(-FIT_GRID_S / decay)
+    fast = np.zeros(rise.shape[:-1] + wave.shape[:1])
+    slow = np.zeros_like(fast)
+    result = np.empty(rise.shape[:-1] + wave.shape)
+    for index in range(wave.shape[1]):
+        fast = first * fast + (1 - first) * wave[:, index]
+        slow = second * slow + (1 - second) * fast
+        result[..., index] = fast - slow
+    return result
+
+
+def fit_kick(fallen, excess):
+    """Gain and time constants of the kick from rows of the shaper output's fall and the input's excess.
+
+    fallen is how far the transistors' shaper output has fallen from its rest, in volts, and excess
+    is their shaper input less the model's without a kick. The time constants are taken from a fixed
+    logarithmic grid, the gain by least squares at each point of it, and never below zero.
+    """
+    rises, decays = np.meshgrid(KICK_RISE_S, KICK_DECAY_S, indexing="ij")
+    rises, decays = rises[decays > 2 * rises], decays[decays > 2 * rises]
+    filtered = band_pass(fallen, rises, decays).reshape(len(rises), -1)
+    excess = np.atleast_2d(excess).ravel()
+    power = np.sum(filtered * filtered, axis=1)
+    if np.max(power) <= 0:
+        raise ValueError("the shaper output never fell, so the kick cannot be fitted")
+    # The kick is regenerative, so a gain that comes out negative is taken as none.
+    gain = np.maximum(filtered @ excess / power, 0)
+    error = np.sum((excess[None, :] - gain[:, None] * filtered) ** 2, axis=1)
+    best = int(np.argmin(error))
+    if gain[best] >= 1:
+        raise ValueError(f"the kick fitted a gain of {gain[best]:.3g}")
+    return {"kick": float(gain[best]), "t_kick": float(rises[best]), "t_kick_decay": float(decays[best])}
+
+
+def stop_lag(output, t_rise, t_fall, t_gates):
+    """The model's stop delay for rows of shaper output on FIT_GRID_S, from rest: its slewed node, then its lag."""
+    charge = float(0.5 * FIT_GRID_S / t_rise)
+    discharge = float(0.5 * FIT_GRID_S / t_fall)
+    settle = float(np.exp(-np.log(2) * FIT_GRID_S / t_gates))
+    tanh = math.tanh
+    knee = STOP_KNEE
+    lag = []
+    # plain floats and the slope written out twice, because this loop is most of the fit's time
+    for drive in np.atleast_2d(output).tolist():
+        level = 0.0
+        gates = 0.0
+        previous = drive[0]
+        row = []
+        for present in drive:
+            half = level + 0.5 * (((1 - previous) * tanh((1 - level) / knee) + LEAK * (1 - previous - level)) * charge
+                                  - previous * tanh(level / knee) * discharge)
+            middle = 0.5 * (previous + present)
+            level += ((1 - middle) * tanh((1 - half) / knee) + LEAK * (1 - middle - half)) * charge \
+                - middle * tanh(half / knee) * discharge
+            restored = 0.5 * (1 + tanh((level - 0.5) / 0.02))
+            gates = restored + (gates - restored) * settle
+            row.append(gates)
+            previous = present
+        lag.append(row)
+    return np.array(lag)
+
+
+def crossings(lag):
+    """First rise of each row through 0.5 and the fall after it, in seconds from the row's first sample, or NaN."""
+    found = []
+    for row in np.atleast_2d(lag):
+        above = row >= 0.5
+        ups = np.nonzero(above[1:] & ~above[:-1])[0]
+        if len(ups) == 0:
+            found.append((np.nan, np.nan))
+            continue
+        up = ups[0]
+        downs = np.nonzero(~above[up + 2:] & above[up + 1:-1])[0]
+        rise = up + (0.5 - row[up]) / (row[up + 1] - row[up])
+        if len(downs) == 0:
+            found.append((rise, np.nan))
+            continue
+        down = up + 1 + downs[0]
+        found.append((rise, down + (row[down] - 0.5) / (row[down] - row[down + 1])))
+    return np.array(found) * FIT_GRID_S
+
+
+def fit_stop(output, rises, falls, floor):
+    """Slew and gate times of the stop delay from rows of shaper output and their STOP edges.
+
+    rises and falls are the times of STOP's edges from the start of each row, and STOP is held
+    high for at least floor from its rise. The fit starts from the mean delays of STOP behind the
+    output's half swing, shared between the slewed node and the gates in STOP_GATE_SHARES.
+    """
+    output = np.atleast_2d(output)
+    measured = np.concatenate([rises, falls])
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("a return of the stop delay fit gave no whole STOP pulse")
+    halves = crossings(1 - output)
+    if not np.all(np.isfinite(halves)):
+        raise ValueError("the shaper output of a return of the stop delay fit did not switch and return")
+    rise, fall = np.mean(rises - halves[:, 0]), np.mean(falls - halves[:, 1])
+    if min(rise, fall) <= 0:
+        raise ValueError("STOP moved before the shaper output")
+
+    # A row whose delay node never reaches half way is placed at its peak, with a penalty of
+    # 10 ns for each unit it falls short, so the misfit stays continuous where the row first fires.
+    def residual(values):
+        lag = stop_lag(output, *np.exp(values))
+        predicted = crossings(lag)
+        short = np.isnan(predicted[:, 0])
+        peaks = np.argmax(lag, axis=1) * FIT_GRID_S
+        rising = np.where(short, peaks, predicted[:, 0])
+        held = rising + floor
+        falling = np.where(short | np.isnan(predicted[:, 1]), held, np.maximum(predicted[:, 1], held))
+        shortfall = np.maximum(0.5 - lag.max(axis=1), 0) * 10e-9
+        return np.concatenate([rising + shortfall, falling + shortfall]) / 1e-9 - measured / 1e-9
+
+    # The gates take little of the delay or much of it, so the fit starts from both and between.
+    best = None
+    for share in STOP_GATE_SHARES:
+        values = least_squares(residual, np.log([(1 - share) * rise, (1 - share) * fall, share * rise]), iterations=30)
+        error = float(np.sqrt(np.mean(residual(values) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, values)
+    error, values = best
+    if error > STOP_FIT_FAILED_NS:
+        raise ValueError(f"the stop delay fit missed STOP by {error:.3f} ns rms")
+    return dict(zip(("t_rise", "t_fall", "t_gates"), np.exp(values).tolist())), error * 1e-9
 
 
 def stop_delay(time, current, stop, swing):
     """STOP delay and width of a run with one return, from the return's half height."""
-    rows = return_edges(time, current, stop, np.zeros_like(np.asarray(time, dtype=float)), swing, 1.0)
+    rows = stop_edges(time, current, stop, swing)
     if len(rows) != 1:
         raise ValueError(f"expected one return, found {len(rows)}")
     row = rows[0]
@@ -272,10 +446,24 @@ def stop_delay(time, current, stop, swing):
     return row["stop_rise"] - row["half"], row["stop_fall"] - row["stop_rise"]
 
 
-def first_firing(time, current, stop, swing):
-    """Amplitude of each return and whether it gave a STOP edge."""
-    rows = return_edges(time, current, stop, np.zeros_like(np.asarray(time, dtype=float)), swing, 1.0)
-    return [(row["amplitude"], row["stop_rise"] is not None) for row in rows]
+def bracket(amplitudes, fired):
+    """The greatest of ascending amplitudes that gave no STOP and the least that gave one.
+
+    Every amplitude above the least that gave STOP must give STOP too, and the lowest must give none.
+    """
+    if len(amplitudes) != len(fired) or len(amplitudes) < 2:
+        raise ValueError("a threshold ladder needs two returns or more, each with its outcome")
+    if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+        raise ValueError("the amplitudes of a threshold ladder must ascend")
+    if fired[0]:
+        raise ValueError(f"the least return, {amplitudes[0]:.3g} uA, gave STOP, so the threshold lies below the search")
+    if not fired[-1]:
+        raise ValueError(f"the greatest return, {amplitudes[-1]:.3g} uA, gave no STOP, "
+                         "so the threshold lies above the search")
+    first = fired.index(True)
+    if not all(fired[first:]):
+        raise ValueError(f"STOP is not monotonic in amplitude above {amplitudes[first]:.3g} uA")
+    return amplitudes[first - 1], amplitudes[first]
 
 
 def saturated_swing(time, wave, rest, window):

@@ -5,40 +5,50 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
     inout in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask;
     electrical in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask;
     electrical rise_noise, low1, low2, gain1, pair1, slope1, pair2, slope2, pole, shaper;
-    electrical settle, delay1, delay2, delay3, delay4, clear, latch;
+    electrical shaper_out, kick1, kick2, settle, delay, gates, one_shot, elapsed, clear, latch;
 
     // Defaults are the tt figures of the model testbench on the extracted core
     // (signoff sim signoff/amprel.toml model --corner tt), and each comment names its run.
 
     // input stage
     parameter real rin = 450 from (0:inf);                // ohm, ac run
-    parameter real cin = 34.31f from [0:inf);             // F, ac run
+    parameter real cin = 54.37f from [0:inf);             // F, ac run
     parameter real vin_rest = 0.5206;                     // V, ac run operating point
-    parameter real in_white = 4.244p from [0:inf);        // A/sqrt(Hz), noise run
-    parameter real in_flicker = 12.6p from [0:inf);       // A/sqrt(Hz) at 1 MHz, noise run
-    parameter real in_rise = 12.61p from [0:inf);         // A/sqrt(Hz) at 1 GHz, rising with frequency, noise run
+    parameter real in_white = 4.247p from [0:inf);        // A/sqrt(Hz), noise run
+    parameter real in_flicker = 12.59p from [0:inf);      // A/sqrt(Hz) at 1 MHz, noise run
+    parameter real in_rise = 13.08p from [0:inf);         // A/sqrt(Hz) at 1 GHz, rising with frequency, noise run
 
     // transimpedance to the shaper input
     parameter real tz = 115.5k from (0:inf);              // ohm, ac run
     parameter real f_low1 = 2.096M from (0:inf);          // Hz, ac run
     parameter real f_low2 = 2.096M from (0:inf);          // Hz, ac run
-    parameter real f_zero = 90.46M from (0:inf);          // Hz, ac run
-    parameter real f_pair1 = 238.2M from (0:inf);         // Hz, ac run
-    parameter real q_pair1 = 0.7236 from (0:inf);         // ac run
-    parameter real f_pair2 = 1.063G from (0:inf);         // Hz, ac run
-    parameter real q_pair2 = 0.6866 from (0:inf);         // ac run
-    parameter real f_pole = 158.2M from (0:inf);          // Hz, ac run
+    parameter real f_zero = 88.79M from (0:inf);          // Hz, ac run
+    parameter real f_pair1 = 238.7M from (0:inf);         // Hz, ac run
+    parameter real q_pair1 = 0.7345 from (0:inf);         // ac run
+    parameter real f_pair2 = 1.016G from (0:inf);         // Hz, ac run
+    parameter real q_pair2 = 0.7224 from (0:inf);         // ac run
+    parameter real f_pole = 149.3M from (0:inf);          // Hz, ac run
     parameter real v_limit = 2.567 from (0:inf);          // V, gain 1 saturated in the wake run, at the shaper input
     parameter real v_rest = 0.3636;                       // V, ac run operating point
     parameter real v_top = 1.404;                         // V, VLDO in the ac run operating point
-    parameter real expansion = -0.03107 from [-0.5:5];    // 1/V, calibration run against the linear model run
+    parameter real expansion = -0.03347 from [-0.5:5];    // 1/V, calibration run against the linear model run
 
-    // shaper and stop
-    parameter real v_trip = 0.7997;                       // V, calibration run
-    parameter real t_rise = 1.282n from (0:inf);          // s, calibration run
-    parameter real t_fall = 1.683n from (0:inf);          // s, calibration run
-    parameter real t_settle = 729.2n from (0:inf);        // s, wake run
-    parameter real t_clear = 23.95n from (0:inf);         // s, wake run
+    // shaper output and its kick
+    parameter real v_switch = 0.67;                       // V, calibration and last core threshold runs
+    parameter real w_switch = 0.2101 from (0:inf);        // V, calibration and last core threshold runs
+    parameter real t_shaper = 0.3562n from (0:inf);       // s, calibration and last core threshold runs
+    parameter real knee = 0.1255 from (0:inf);            // calibration and last core threshold runs
+    parameter real kick = 0.06711 from [0:1);             // last core threshold run against the unkicked model run
+    parameter real t_kick = 0.2509n from (0:inf);         // s, last core threshold run against the unkicked model run
+    parameter real t_kick_decay = 2.509n from (0:inf);    // s, last core threshold run against the unkicked model run
+
+    // stop
+    parameter real t_rise = 0.8801n from (0:inf);         // s, calibration and core threshold runs
+    parameter real t_fall = 1.163n from (0:inf);          // s, calibration and core threshold runs
+    parameter real t_gates = 0.1571n from (0:inf);        // s, calibration and core threshold runs
+    parameter real t_floor = 2.46n from (0:inf);          // s, core threshold runs
+    parameter real t_settle = 729.6n from (0:inf);        // s, wake run
+    parameter real t_clear = 24.4n from (0:inf);          // s, wake run
 
     // supply and bias pins
     parameter real i_active = 426.7u from [0:inf);        // A, wake run
@@ -49,28 +59,18 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
     localparam real c_latch = 1e-12;
     localparam real t_fast = 0.1e-9;
     localparam real v_logic = 0.05;
-    localparam real v_soft = 0.005;
     localparam real r_out = 100;
+    localparam real stop_knee = 0.05;
+    localparam real leak = 0.02;
 
     real supply, half, reset_on, ldo_on, stop_on, signal, x, high_pass, ratio, limited, w1, w2, expanded;
-    real compare, settled, active, stage1, stage2, stage3, delayed, idle, target, rate, forced, open;
+    real kicked, pull_down, settled, active, delayed, expired, set, held, t_expire, idle, target, rate, forced, open;
 
     // a stage's output restored to a logic level
     analog function real sharp;
         input level;
         real level;
         sharp = 0.5 * (1 + tanh((level - 0.5) / 0.02));
-    endfunction
-
-    // rate of one delay stage, the rise or the fall delay by the direction it moves in
-    // A step through a stage reaches its half point after ln 2 time constants.
-    analog function real stage_rate;
-        input target, state, rise, fall;
-        real target, state, rise, fall, towards_fall;
-        begin
-            towards_fall = 0.5 * (1 - tanh((target - state) / 0.02));
-            stage_rate = 4 * `M_LN2 / (rise + (fall - rise) * towards_fall);
-        end
     endfunction
 
     analog begin
@@ -116,38 +116,64 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
         I(pole) <+ g0 * (V(pole) - V(pair2));
         I(pole) <+ g0 / (`M_TWO_PI * f_pole) * ddt(V(pole));
 
-        // shaper input, expanded and clipped at the rails
+        // shaper input, expanded and clipped at the rails, with the kick of the shaper output
         // Gain 2 rests low, where its loop gain is smallest, so it gains as its output rises.
         // The clip is of sixth order, because the stages stay nearly linear to about two thirds
         // of the swing and then compress within a few microamperes.
+        kicked = kick * (V(kick1) - V(kick2));
         if (V(pole) > 0) begin
             expanded = V(pole) * (1 + expansion * V(pole));
             ratio = expanded * expanded / ((v_top - v_rest) * (v_top - v_rest));
-            I(shaper) <+ g0 * (V(shaper) - v_rest - expanded / pow(1 + ratio * ratio * ratio, 1.0 / 6));
+            I(shaper) <+ g0 * (V(shaper) - v_rest - expanded / pow(1 + ratio * ratio * ratio, 1.0 / 6) - kicked);
         end else
-            I(shaper) <+ g0 * (V(shaper) - v_rest - v_rest * tanh(V(pole) / v_rest));
-        compare = 0.5 * (1 + tanh((V(shaper) - v_trip) / v_soft));
+            I(shaper) <+ g0 * (V(shaper) - v_rest - v_rest * tanh(V(pole) / v_rest) - kicked);
+
+        // shaper output, 1 idle to 0 active
+        // Each side slews at the rate set by its drive and stops within knee of its rail. The
+        // small linear leak keeps the slope of both slewed nodes from vanishing off their rails,
+        // where Newton would otherwise step far out in the operating point.
+        pull_down = 0.5 * (1 + tanh((V(shaper) - v_switch) / w_switch));
+        I(shaper_out) <+ g0 * (t_shaper * ddt(V(shaper_out)) - (1 - pull_down) * tanh((1 - V(shaper_out)) / knee)
+            + pull_down * tanh(V(shaper_out) / knee) - leak * (1 - pull_down - V(shaper_out)));
+
+        // kick, the fall of the output coupled back onto the shaper input, band-passed
+        // It is regenerative, so a return that has just reached the switching point is carried through.
+        I(kick1) <+ g0 * (V(kick1) - v_top * (1 - V(shaper_out)));
+        I(kick1) <+ g0 * t_kick * ddt(V(kick1));
+        I(kick2) <+ g0 * (V(kick2) - V(kick1));
+        I(kick2) <+ g0 * t_kick_decay * ddt(V(kick2));
 
         // held active until settled after LDO_EN
         // The settle node follows LDO_EN with a time constant of t_settle and counts as settled
         // at 1 - 1/e, which it reaches t_settle after the rise. It drops at once with LDO_EN.
+        // The threshold is narrow, about 1 ns of the node's rise, so the mask opens within a
+        // stop delay of t_settle rather than ramping open over tens of nanoseconds.
         I(settle) <+ g0 * (V(settle) - ldo_on) * (1 + 1e3 * (1 - ldo_on));
         I(settle) <+ g0 * t_settle * ddt(V(settle));
-        settled = 0.5 * (1 + tanh((V(settle) - (1 - exp(-1))) / 0.005));
-        active = compare + (1 - compare) * (1 - settled);
+        settled = 0.5 * (1 + tanh((V(settle) - (1 - exp(-1))) / 0.0005));
+        active = 1 - V(shaper_out) * settled;
 
-        // shaper delay, four stages each restored by a tanh
-        // A plain chain of poles would swallow returns that are just above the trip point and
-        // raise the threshold, so each stage passes on a sharpened copy and only pulses shorter
-        // than one stage delay are lost.
-        stage1 = sharp(V(delay1));
-        stage2 = sharp(V(delay2));
-        stage3 = sharp(V(delay3));
-        I(delay1) <+ g0 * (ddt(V(delay1)) - stage_rate(active, V(delay1), t_rise, t_fall) * (active - V(delay1)));
-        I(delay2) <+ g0 * (ddt(V(delay2)) - stage_rate(stage1, V(delay2), t_rise, t_fall) * (stage1 - V(delay2)));
-        I(delay3) <+ g0 * (ddt(V(delay3)) - stage_rate(stage2, V(delay3), t_rise, t_fall) * (stage2 - V(delay3)));
-        I(delay4) <+ g0 * (ddt(V(delay4)) - stage_rate(stage3, V(delay4), t_rise, t_fall) * (stage3 - V(delay4)));
-        delayed = sharp(V(delay4));
+        // stop delay, a node slewed up by the active output and down by the idle one, then a lag
+        // The slewed node loses every output pulse too short to carry it past half way, as the
+        // slow delayed copy of amprel_stop does, and the lag stands for the gates behind it.
+        I(delay) <+ g0 * (ddt(V(delay))
+            - 0.5 * (active * tanh((1 - V(delay)) / stop_knee) + leak * (active - V(delay))) / t_rise
+            + 0.5 * (1 - active) * tanh(V(delay) / stop_knee) / t_fall);
+        I(gates) <+ g0 * (ddt(V(gates)) - `M_LN2 / t_gates * (sharp(V(delay)) - V(gates)));
+        delayed = sharp(V(gates));
+
+        // width floor, a one-shot from the rise of the delayed copy
+        // The timer runs out one latch delay before t_floor, so STOP falls at t_floor.
+        t_expire = max(t_floor - `M_LN2 * t_fast, 0.1 * t_fast);
+        expired = 0.5 * (1 + tanh((V(elapsed) - 1) / 0.02));
+        // Left undriven, the latch snaps to the nearer rail, so a runt never leaves it half set.
+        set = delayed * (1 - expired);
+        I(one_shot) <+ c_latch * ddt(V(one_shot));
+        I(one_shot) <+ -c_latch / t_fast * (set * (1 - V(one_shot)) - expired * V(one_shot)
+            + (1 - set) * (1 - expired) * (sharp(V(one_shot)) - V(one_shot)));
+        held = delayed + (1 - delayed) * sharp(V(one_shot));
+        I(elapsed) <+ g0 * (ddt(V(elapsed)) - held * (2 - V(elapsed)) * `M_LN2 / t_expire
+            + (1 - held) * V(elapsed) / t_fast);
 
         // clear, at once by RST_N or LDO_EN low, after t_clear by STOP_EN low
         target = 1 - (1 - reset_on) * ldo_on * stop_on;
@@ -157,8 +183,8 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
         I(clear) <+ -c_latch * rate * (target - V(clear));
         forced = 0.5 * (1 + tanh((V(clear) - 0.5) / 0.05));
 
-        // mask latch, written only while the comparator and its delayed copy are idle
-        idle = (1 - active) * (1 - delayed);
+        // mask latch, written only while the shaper and STOP are both idle
+        idle = (1 - active) * (1 - held);
         I(latch) <+ c_latch * ddt(V(latch));
         I(latch) <+ -c_latch / t_fast * idle * (stop_on - V(latch));
         I(latch) <+ c_latch / t_fast * forced * V(latch);
@@ -166,7 +192,7 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
         open = 0.5 * (1 + tanh((V(latch) - 0.5) / 0.05)) * (1 - forced);
 
         // outputs
-        I(stop, vss) <+ (V(stop, vss) - supply * open * delayed) / r_out;
+        I(stop, vss) <+ (V(stop, vss) - supply * open * held) / r_out;
         I(mask, vss) <+ (V(mask, vss) - supply * open) / r_out;
 
         // supply and bias

@@ -88,38 +88,165 @@ def test_printed_values(tmp_path):
         model.read_values(tmp_path / "missing.txt", ("vin",))
 
 
-def shaper_run(amplitudes, trip, offset, delay, fall_delay, first=40e-9, spacing=60e-9):
-    """Returns whose shaper input rises at a slope set by the amplitude, and a comparator at trip + offset."""
-    time = np.arange(0, first + spacing * len(amplitudes), 10e-12)
-    current = np.zeros_like(time)
-    shaper = np.full_like(time, 0.36)
-    stop = np.zeros_like(time)
-    for index, amplitude in enumerate(amplitudes):
-        start = first + index * spacing
-        current += trapezoid(time, start, amplitude)
-        slope = 0.1e9 * amplitude / 1e-6
-        top = 0.36 + 2 * (trip + offset - 0.36)
-        rise = np.clip(0.36 + slope * (time - start - 0.5e-9), 0.36, top)
-        fall = np.clip(top - slope * (time - start - 0.5e-9 - (top - 0.36) / slope - 2e-9), 0.36, top)
-        shaper = np.maximum(shaper, np.where(time < start + 0.5e-9 + (top - 0.36) / slope + 2e-9, rise, fall))
-        up = start + 0.5e-9 + (trip + offset - 0.36) / slope
-        down = start + 0.5e-9 + (top - 0.36) / slope + 2e-9 + (top - trip - offset) / slope
-        stop = np.maximum(stop, ramp(time, up + delay - 0.05e-9, down + fall_delay + 0.05e-9, 0, SWING))
-    return time, current, stop, shaper
+def bumps(peaks, rest=0.36, samples=1000, rise=150, hold=100):
+    """Rows of shaper input on the fitting grid that rise to each peak, hold and fall back."""
+    index = np.arange(samples)
+    shape = np.clip(np.minimum((index - 100) / rise, (100 + 2 * rise + hold - index) / rise), 0, 1)
+    return np.array([rest + (peak - rest) * shape for peak in peaks])
 
 
-def test_shaper_trip_and_delays():
-    time, current, stop, shaper = shaper_run([3e-6, 8e-6, 20e-6], trip=0.70, offset=0.09, delay=1.3e-9, fall_delay=1.7e-9)
-    fitted = model.fit_shaper(time, current, stop, shaper, SWING, 0.70)
-    assert fitted["v_trip"] == pytest.approx(0.79, abs=0.005)
-    assert fitted["t_rise"] == pytest.approx(1.3e-9, abs=0.03e-9)
-    assert fitted["t_fall"] == pytest.approx(1.7e-9, abs=0.03e-9)
+SWITCH = {"v_switch": 0.68, "w_switch": 0.1, "t_shaper": 0.4e-9, "knee": 0.2}
 
 
-def test_shaper_needs_two_returns_with_stop():
-    time, current, stop, shaper = shaper_run([8e-6], trip=0.70, offset=0.09, delay=1.3e-9, fall_delay=1.7e-9)
+def test_windows_resample_from_each_start():
+    time = np.linspace(0, 100e-9, 1001)
+    rows = model.windows(time, time, [20e-9, 50e-9], (-1e-9, 2e-9))
+    assert rows.shape == (2, 300)
+    assert rows[0, 0] == pytest.approx(19e-9)
+    assert rows[1, -1] == pytest.approx(52e-9 - model.FIT_GRID_S, abs=1e-12)
+
+
+def test_window_past_the_run_fails():
+    time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(ValueError):
-        model.fit_shaper(time, current, stop, shaper, SWING, 0.70)
+        model.windows(time, time, [99e-9], (-1e-9, 2e-9))
+
+
+def test_shaper_input_expands_above_rest_and_stays_above_zero_below():
+    values = model.shaper_input([0.1, -1.0, 50.0], 0.36, 1.4, 0.5)
+    assert values[0] == pytest.approx(0.36 + 0.1 * 1.05, abs=1e-4)
+    assert 0 < values[1] < 0.01
+    assert values[2] == pytest.approx(1.4, abs=1e-3)
+    assert model.shaper_input([0.1], 0.36, 1.4, -0.5)[0] < values[0]
+
+
+def test_shaper_output_falls_only_past_its_switching_point():
+    low, high = model.shaper_output(bumps([0.5, 1.2]), **SWITCH)
+    assert low.min() > 0.9
+    assert high.min() < 0.05
+    assert high[-1] > 0.95
+    later = model.shaper_output(bumps([1.2]), **{**SWITCH, "v_switch": 0.78})[0]
+    assert np.argmax(later < 0.5) > np.argmax(high < 0.5)
+
+
+def test_switch_fit_recovers_its_parameters():
+    inputs = bumps([0.6, 0.72, 0.78, 0.9, 1.3])
+    fitted, error = model.fit_switch(inputs, model.shaper_output(inputs, **SWITCH), 0.70)
+    assert error < 0.005
+    assert fitted["v_switch"] == pytest.approx(0.68, abs=0.005)
+    assert fitted["w_switch"] == pytest.approx(0.1, rel=0.1)
+    assert fitted["t_shaper"] == pytest.approx(0.4e-9, rel=0.1)
+
+
+def test_switch_fit_of_a_garbled_output_fails():
+    inputs = bumps([0.6, 0.9, 1.3])
+    with pytest.raises(ValueError):
+        model.fit_switch(inputs, np.random.default_rng(1).uniform(0, 1, inputs.shape), 0.70)
+
+
+def test_band_pass_of_a_step_follows_its_closed_form():
+    # each sample holds the filters after the step of its own input
+    time = (np.arange(2000) + 1) * model.FIT_GRID_S
+    response = model.band_pass(np.ones((1, len(time))), 0.3e-9, 3e-9)[0]
+    rise, decay = 0.3e-9, 3e-9
+    expected = (decay * np.exp(-time / decay) - rise * np.exp(-time / rise)) / (decay - rise) - np.exp(-time / rise)
+    assert np.max(np.abs(response - expected)) < 0.003
+    assert time[np.argmax(response)] == pytest.approx(np.log(decay / rise) * rise * decay / (decay - rise), abs=0.02e-9)
+
+
+def test_kick_fit_recovers_gain_and_time_constants():
+    fallen = 1.4 * (1 - model.shaper_output(bumps([0.75, 0.8, 1.0]), **SWITCH))
+    rise, decay = model.KICK_RISE_S[5], model.KICK_DECAY_S[6]
+    fitted = model.fit_kick(fallen, 0.08 * model.band_pass(fallen, rise, decay))
+    assert fitted["kick"] == pytest.approx(0.08, rel=1e-6)
+    assert fitted["t_kick"] == pytest.approx(rise)
+    assert fitted["t_kick_decay"] == pytest.approx(decay)
+
+
+def test_kick_that_pulls_the_input_down_is_taken_as_none():
+    fallen = 1.4 * (1 - model.shaper_output(bumps([0.8, 1.0]), **SWITCH))
+    fitted = model.fit_kick(fallen, -0.05 * model.band_pass(fallen, model.KICK_RISE_S[5], model.KICK_DECAY_S[6]))
+    assert fitted["kick"] == 0
+
+
+def test_kick_without_a_fall_fails():
+    with pytest.raises(ValueError):
+        model.fit_kick(np.zeros((2, 500)), np.ones((2, 500)))
+
+
+def pulses(widths, samples=1000):
+    """Rows of shaper output, idle at 1, low for each width in samples from sample 100."""
+    index = np.arange(samples)
+    return np.array([np.where((index >= 100) & (index < 100 + width), 0.0, 1.0) for width in widths])
+
+
+def test_stop_lag_tells_rise_from_fall_and_loses_a_short_pulse():
+    lag = model.stop_lag(pulses([400, 50]), 0.6e-9, 1.2e-9, 0.3e-9)
+    edges = model.crossings(lag)
+    assert edges[0, 0] - 1e-9 == pytest.approx(0.6e-9 + 0.3e-9, abs=0.05e-9)
+    assert edges[0, 1] - 5e-9 == pytest.approx(1.2e-9 + 0.3e-9, abs=0.05e-9)
+    assert np.isnan(edges[1, 0])
+
+
+def test_stop_fit_recovers_its_times():
+    outputs = model.shaper_output(bumps([0.74, 0.9, 1.0, 1.3], hold=200), **SWITCH)
+    edges = model.crossings(model.stop_lag(outputs, 0.7e-9, 0.9e-9, 0.25e-9))
+    fitted, error = model.fit_stop(outputs, edges[:, 0], edges[:, 1], 0.5e-9)
+    assert error < 5e-12
+    assert fitted["t_rise"] == pytest.approx(0.7e-9, rel=0.03)
+    assert fitted["t_fall"] == pytest.approx(0.9e-9, rel=0.03)
+    assert fitted["t_gates"] == pytest.approx(0.25e-9, rel=0.05)
+
+
+def test_stop_fit_holds_a_short_stop_to_its_floor():
+    outputs = model.shaper_output(bumps([0.75, 1.0, 1.3], hold=100), **SWITCH)
+    edges = model.crossings(model.stop_lag(outputs, 0.7e-9, 0.9e-9, 0.25e-9))
+    held = np.maximum(edges[:, 1], edges[:, 0] + 2.5e-9)
+    assert held[0] > edges[0, 1] + 0.5e-9 and held[-1] == edges[-1, 1]
+    fitted, error = model.fit_stop(outputs, edges[:, 0], held, 2.5e-9)
+    assert error < 5e-12
+    assert fitted["t_fall"] == pytest.approx(0.9e-9, rel=0.03)
+    with pytest.raises(ValueError):
+        model.fit_stop(outputs, edges[:, 0], held, 0.5e-9)
+
+
+def test_stop_fit_without_a_whole_pulse_fails():
+    outputs = model.shaper_output(bumps([0.9, 1.3], hold=200), **SWITCH)
+    edges = model.crossings(model.stop_lag(outputs, 0.7e-9, 0.9e-9, 0.25e-9))
+    edges[1, 1] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_stop(outputs, edges[:, 0], edges[:, 1], 0.5e-9)
+
+
+def test_stop_fit_refuses_stop_ahead_of_the_output():
+    outputs = model.shaper_output(bumps([0.9, 1.3], hold=200), **SWITCH)
+    with pytest.raises(ValueError):
+        model.fit_stop(outputs, np.array([0.5e-9, 0.5e-9]), np.array([1e-9, 1e-9]), 0.5e-9)
+
+
+def test_crossings_of_a_known_row():
+    row = np.array([0, 0.2, 0.6, 1, 1, 0.4, 0, 0])
+    edges = model.crossings(np.vstack([row, np.zeros(8)]))
+    assert edges[0, 0] == pytest.approx(1.75 * model.FIT_GRID_S)
+    assert edges[0, 1] == pytest.approx((4 + 0.5 / 0.6) * model.FIT_GRID_S)
+    assert np.all(np.isnan(edges[1]))
+
+
+def test_bracket_of_a_ladder():
+    assert model.bracket([1.0, 2.0, 3.0, 4.0], [False, False, True, True]) == (2.0, 3.0)
+    assert model.bracket([1.0, 2.0], [False, True]) == (1.0, 2.0)
+
+
+@pytest.mark.parametrize("amplitudes, fired", [
+    ([1.0, 2.0, 3.0], [True, True, True]),
+    ([1.0, 2.0, 3.0], [False, False, False]),
+    ([1.0, 2.0, 3.0, 4.0], [False, True, False, True]),
+    ([3.0, 2.0, 1.0], [False, True, True]),
+    ([1.0, 2.0], [False]),
+])
+def test_ladder_that_does_not_bracket_fails(amplitudes, fired):
+    with pytest.raises(ValueError):
+        model.bracket(amplitudes, fired)
 
 
 def test_stop_delay_and_width():
@@ -145,13 +272,17 @@ def test_stop_before_the_return_is_not_its_delay():
         model.stop_delay(time, current, stop, SWING)
 
 
-def test_returns_that_fire():
+def test_stop_edges_of_each_return():
     time = np.arange(0, 220e-9, 10e-12)
     current = trapezoid(time, 40e-9, 2e-6) + trapezoid(time, 100e-9, 4e-6) + trapezoid(time, 160e-9, 8e-6)
     stop = ramp(time, 103e-9, 105e-9, 0, SWING) + ramp(time, 163e-9, 166e-9, 0, SWING)
-    fired = model.first_firing(time, current, stop, SWING)
-    assert [taken for _, taken in fired] == [False, True, True]
-    assert [amplitude for amplitude, _ in fired] == pytest.approx([2e-6, 4e-6, 8e-6])
+    rows = model.stop_edges(time, current, stop, SWING)
+    assert [row["stop_rise"] is not None for row in rows] == [False, True, True]
+    assert [row["amplitude"] for row in rows] == pytest.approx([2e-6, 4e-6, 8e-6])
+    assert [row["start"] for row in rows] == pytest.approx([40e-9, 100e-9, 160e-9], abs=0.02e-9)
+    assert rows[1]["stop_rise"] == pytest.approx(103e-9 + 0.05e-9, abs=0.02e-9)
+    assert rows[2]["stop_fall"] - rows[2]["stop_rise"] == pytest.approx(3e-9 - 0.1e-9, abs=0.02e-9)
+    assert rows[0]["stop_fall"] is None
 
 
 def test_expansion_from_rising_edges():
