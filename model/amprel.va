@@ -31,23 +31,23 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
     parameter real v_limit = 2.567 from (0:inf);          // V, gain 1 saturated in the wake run, at the shaper input
     parameter real v_rest = 0.3636;                       // V, ac run operating point
     parameter real v_top = 1.404;                         // V, VLDO in the ac run operating point
-    parameter real expansion = -0.03347 from [-0.5:5];    // 1/V, calibration run against the linear model run
+    parameter real expansion = -0.0334 from [-0.5:5];     // 1/V, calibration run against the linear model run
 
     // shaper output and its kick
     parameter real v_switch = 0.67;                       // V, calibration and last core threshold runs
-    parameter real w_switch = 0.2101 from (0:inf);        // V, calibration and last core threshold runs
-    parameter real t_shaper = 0.3562n from (0:inf);       // s, calibration and last core threshold runs
-    parameter real knee = 0.1255 from (0:inf);            // calibration and last core threshold runs
-    parameter real kick = 0.06711 from [0:1);             // last core threshold run against the unkicked model run
+    parameter real w_switch = 0.2104 from (0:inf);        // V, calibration and last core threshold runs
+    parameter real t_shaper = 0.3568n from (0:inf);       // s, calibration and last core threshold runs
+    parameter real knee = 0.1256 from (0:inf);            // calibration and last core threshold runs
+    parameter real kick = 0.06704 from [0:1);             // last core threshold run against the unkicked model run
     parameter real t_kick = 0.2509n from (0:inf);         // s, last core threshold run against the unkicked model run
     parameter real t_kick_decay = 2.509n from (0:inf);    // s, last core threshold run against the unkicked model run
 
     // stop
-    parameter real t_rise = 0.8801n from (0:inf);         // s, calibration and core threshold runs
-    parameter real t_fall = 1.163n from (0:inf);          // s, calibration and core threshold runs
-    parameter real t_gates = 0.1571n from (0:inf);        // s, calibration and core threshold runs
-    parameter real t_floor = 2.46n from (0:inf);          // s, core threshold runs
-    parameter real t_settle = 729.6n from (0:inf);        // s, wake run
+    parameter real t_rise = 0.8777n from (0:inf);         // s, calibration and core threshold runs
+    parameter real t_fall = 1.149n from (0:inf);          // s, calibration and core threshold runs
+    parameter real t_gates = 0.1539n from (0:inf);        // s, calibration and core threshold runs
+    parameter real t_floor = 2.437n from (0:inf);         // s, core threshold runs
+    parameter real t_settle = 729.8n from (0:inf);        // s, wake run
     parameter real t_clear = 24.4n from (0:inf);          // s, wake run
 
     // supply and bias pins

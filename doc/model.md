@@ -86,10 +86,10 @@ The defaults are the tt figures of the model testbench on the extracted core, fr
 | v_rest, v_top | 0.3636, 1.404 | V | g2_out and VLDO, ac run operating point |
 | v_limit | 2.57 | V | gain 1's saturated swing on a long 300 uA return, wake run, times the gain from g1_out to g2_out at 30 MHz, ac run |
 | expansion | -0.033 | 1/V | rising edges of the 4 uA and 8 uA returns below the trip point, calibration run, against the model's linear run on the same returns |
-| v_switch, w_switch, t_shaper, knee | 0.670, 0.210, 0.356 n, 0.126 | V, V, s | sh_out against g2_out of the transistors, calibration run and last core threshold run |
+| v_switch, w_switch, t_shaper, knee | 0.670, 0.210, 0.357 n, 0.126 | V, V, s | sh_out against g2_out of the transistors, calibration run and last core threshold run |
 | kick, t_kick, t_kick_decay | 0.067, 0.25 n, 2.5 n | 1, s, s | g2_out of the transistors less the unkicked model run, against the fall of sh_out, last core threshold run |
-| t_rise, t_fall, t_gates | 0.880 n, 1.16 n, 0.157 n | s | STOP edges of the transistors against the model's shaper output, calibration run and core threshold runs |
-| t_floor | 2.46 n | s | STOP width of the least return that gave STOP, core threshold runs |
+| t_rise, t_fall, t_gates | 0.878 n, 1.15 n, 0.154 n | s | STOP edges of the transistors against the model's shaper output, calibration run and core threshold runs |
+| t_floor | 2.44 n | s | STOP width of the least return that gave STOP, core threshold runs |
 | t_settle | 730 n | s | wake run |
 | t_clear | 24.4 n | s | wake run |
 | i_active | 0.427 m | A | VDD current before the return, wake run |
@@ -138,13 +138,13 @@ The figures below come from the model testbench at the five corners, `signoff si
 
 | Corner | STOP delay, transistors | STOP delay, model | delay_error_ns | Threshold, transistors | Threshold, model | threshold_error_pct | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 2.530 ns | 2.569 ns | 0.039 | 2.507 uA | 2.525 uA | 0.69 | 72 s |
-| ss_cold | 3.078 ns | 3.108 ns | 0.029 | 2.778 uA | 2.820 uA | 1.52 | 69 s |
-| ss_hot | 3.015 ns | 3.030 ns | 0.015 | 2.685 uA | 2.718 uA | 1.25 | 74 s |
-| ff_cold | 2.155 ns | 2.195 ns | 0.040 | 2.507 uA | 2.525 uA | 0.69 | 79 s |
-| ff_hot | 2.409 ns | 2.371 ns | 0.038 | 2.875 uA | 2.820 uA | -1.89 | 74 s |
+| tt | 2.532 ns | 2.559 ns | 0.028 | 2.507 uA | 2.525 uA | 0.69 | 86 s |
+| ss_cold | 3.081 ns | 3.108 ns | 0.028 | 2.778 uA | 2.820 uA | 1.52 | 82 s |
+| ss_hot | 3.017 ns | 3.027 ns | 0.010 | 2.685 uA | 2.718 uA | 1.25 | 74 s |
+| ff_cold | 2.156 ns | 2.189 ns | 0.032 | 2.507 uA | 2.525 uA | 0.69 | 81 s |
+| ff_hot | 2.411 ns | 2.373 ns | 0.038 | 2.875 uA | 2.820 uA | -1.89 | 76 s |
 
-In the same run the model's input noise, 1 MHz to 1 GHz over midband, came within 2.2 nA rms of the transistors' at every corner (91.0 nA at ff_cold to 126.5 nA at ss_hot on the transistors), and the core threshold search took 34 to 41 s of the CPU of each corner.
+In the same run the model's input noise, 1 MHz to 1 GHz over midband, came within 2.2 nA rms of the transistors' at every corner (91.0 nA at ff_cold to 126.5 nA at ss_hot on the transistors), and the core threshold search took 39 to 45 s of the CPU of each corner.
 
 ## Delay against amplitude
 
@@ -152,8 +152,8 @@ In the same run the model's input noise, 1 MHz to 1 GHz over midband, came withi
 
 ## Differences from the transistors
 
-The model's shaper output is one slewed node, so it cannot follow sh_out on small and large returns alike. Its misfit is 0.020 to 0.043 of the swing rms over the corners, most of it on the edges of the large returns, and the stop delay fit takes it up, within 0.058 to 0.074 ns rms of the transistors' STOP edges. The STOP width floor is measured at the least return that gave STOP in the core search, which lies within 3.5 % of the threshold, so t_floor is the width of a STOP that only just fired. The supply current is a constant while LDO_EN is high. The model has no transient noise and no overload flag, and its inner nodes take VSS as 0 V.
+The model's shaper output is one slewed node, so it cannot follow sh_out on small and large returns alike. Its misfit is 0.020 to 0.043 of the swing rms over the corners, most of it on the edges of the large returns, and the stop delay fit takes it up, within 0.056 to 0.073 ns rms of the transistors' STOP edges. The STOP width floor is measured at the least return that gave STOP in the core search, which lies within 3.5 % of the threshold, so t_floor is the width of a STOP that only just fired. The supply current is a constant while LDO_EN is high. The model has no transient noise and no overload flag, and its inner nodes take VSS as 0 V.
 
 ## Planted fault
 
-tests/cases/bias_offset_mirror_quarter.patch draws XPoo, the output device of the offset mirror in amprel_bias, at a quarter of its width. The row model_threshold (1.5 uA to 5 uA on model.threshold_ua) catches it. In a copy of the project with the patch applied, the model testbench at the five corners gave model thresholds of 0.59 to 0.75 uA against 0.68 to 0.87 uA on the extracted core, so model_threshold and model_threshold_error (-11.2 to -15.4 %) were both missed at every corner, while the delay error stayed within 0.11 ns. g2_out rested at 0.57 to 0.63 V, against 0.36 V at tt without the patch, the expansion reached its bound of 5 per volt and the kick was fitted as none.
+tests/cases/bias_offset_mirror_quarter.patch draws XPoo, the output device of the offset mirror in amprel_bias, at a quarter of its width. The row model_threshold (1.5 uA to 5 uA on model.threshold_ua) catches it. In a copy of the project with the patch applied, the model testbench at the five corners gave model thresholds of 0.59 to 0.75 uA against 0.68 to 0.87 uA on the extracted core, so model_threshold and model_threshold_error (-11.6 to -15.4 %) were both missed at every corner, while the delay error stayed within 0.11 ns. g2_out rested at 0.57 to 0.63 V, against 0.36 V at tt without the patch, the expansion reached its bound of 5 per volt and the kick was fitted as none.
