@@ -156,4 +156,4 @@ The model's shaper output is one slewed node, so it cannot follow sh_out on smal
 
 ## Planted fault
 
-tests/cases/bias_offset_mirror_quarter.patch draws XPoo, the output device of the offset mirror in amprel_bias, at a quarter of its width. The row model_threshold (1.5 uA to 5 uA on model.threshold_ua) catches it. In a copy of the project with the patch applied, the model testbench at the five corners gave model thresholds of 0.59 to 0.75 uA against 0.68 to 0.87 uA on the extracted core, so model_threshold and model_threshold_error (-11.6 to -15.4 %) were both missed at every corner, while the delay error stayed within 0.11 ns. g2_out rested at 0.57 to 0.63 V, against 0.36 V at tt without the patch, the expansion reached its bound of 5 per volt and the kick was fitted as none.
+tests/cases/bias_offset_mirror_quarter.patch draws XPoo, the output device of the offset mirror in amprel_bias, at a quarter of its width. The row model_threshold (1.5 uA to 5 uA on model.threshold_ua) catches it. In a copy of the project with the patch applied, the model testbench at the five corners gave model thresholds of 0.59 to 0.75 uA against 0.68 to 0.87 uA on the extracted core, so model_threshold and model_threshold_error (-11.6 to -15.4 %) were both missed at every corner, while the delay error stayed within 0.11 ns. g2_out rested at 0.57 to 0.63 V, against 0.36 V at tt without the patch, the expansion reached its bound of 5 per volt and the kick was fitted as none, or 0.006 at ff_hot.
