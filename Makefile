@@ -66,17 +66,32 @@ model-sweep: model layout
 
 # stop delay and width of the extracted core against return amplitude at every corner,
 # and the datasheet's walk tables from them, never run by CI
+SWEEP_JOBS ?= 2
 WALK_AMPLITUDES := 3u,4u,5u,7u,10u,15u,20u,30u,50u,70u,100u,150u,200u,300u,500u,700u,1m,1.5m,2m,3m,5m
 WALK_RUNS := build/walk/runs
 
 .PHONY: walk-sweep
 
 walk-sweep: layout
-	signoff sim corners/walk.toml walk --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	signoff sim corners/walk.toml walk --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(SWEEP_JOBS) \
 	  --at amplitude=$(WALK_AMPLITUDES) --out $(WALK_RUNS)
 	mkdir -p doc/data
 	$(PYTHON) -m bench.walk_sweep collect $(WALK_RUNS) $(WALK_AMPLITUDES) doc/data/walk_sweep.csv
 	$(PYTHON) -m bench.walk_sweep tables doc/data/walk_sweep.csv doc/datasheet.md
+
+# stop edges and widths of returns near the threshold over mismatch samples at every corner,
+# never run by CI
+NEAR_AMPLITUDES := 2.5u,3u,3.5u,4u
+NEAR_SAMPLES := 10
+NEAR_RUNS := build/walk/near
+
+.PHONY: near-threshold
+
+near-threshold: layout
+	signoff sim corners/walk.toml walk --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples $(NEAR_SAMPLES) -j $(SWEEP_JOBS) \
+	  --at amplitude=$(NEAR_AMPLITUDES) --out $(NEAR_RUNS)
+	mkdir -p doc/data
+	$(PYTHON) -m bench.walk_sweep samples $(NEAR_RUNS) $(NEAR_AMPLITUDES) $(NEAR_SAMPLES) doc/data/near_threshold.csv
 
 # sequencer logic in Icarus: the reset test, and the testbench around the chain model
 # UNIT_DELAY reaches only the kit's flip-flop primitives, which the RTL does not instantiate.
