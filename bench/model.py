@@ -108,12 +108,13 @@ class Corner:
                       "shaper": "v(xdut.xafe.g2_out)", "output": "v(xdut.xafe.sh_out)"}
         else:
             values = {"includes": self.includes(dut), "load": f"pre_osdi {OSDI}",
-                      "dut": "ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel",
+                      "dut": "ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel\n"
+                             "xflag ovl vbench flag_load",
                       "shaper": "v(ndut#shaper)", "output": "v(ndut#shaper_out)"}
         deck = self.fill("model_pulse.sp", returns=points, step=f"{step:.6g}", finish=f"{finish:.6g}", **values)
         table, = self.run(name, deck, ["pulse.txt"])
         time = waves.scale(table)
-        return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "output"))
+        return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "output", "ovl"))
 
 
 def model_pulses(folder, name, card, amplitudes_ua, vdd, spacing, step=0.05e-9):
@@ -124,7 +125,7 @@ def model_pulses(folder, name, card, amplitudes_ua, vdd, spacing, step=0.05e-9):
                        step=f"{step:.6g}", finish=f"{finish:.6g}")
     table, = corner.run(name, deck, ["pulse.txt"])
     time = waves.scale(table)
-    return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "chain", "output"))
+    return time, *(np.real(waves.column(table, key)) for key in ("iin", "stop", "shaper", "chain", "output", "ovl"))
 
 
 def model_card(parameters):
@@ -193,10 +194,14 @@ def characterise(corner):
 
     # calibration returns, never the comparison return
     # a 0.1 ns step moves the fitted delays by about 2 ps against 0.05 ns, at half the time
-    time, current, stop, shaper, output = corner.pulses("calibration", CALIBRATION_UA, "transistors", step=0.1e-9)
+    time, current, stop, shaper, output, flag = corner.pulses("calibration", CALIBRATION_UA, "transistors",
+                                                              step=0.1e-9)
     starts = [start for start, _, _ in model.find_returns(time, current)]
     if len(starts) != len(CALIBRATION_UA):
         raise ValueError(f"the calibration run gave {len(starts)} returns")
+
+    # overload flag hold after STOP, on the 300 uA return
+    parameters["t_ovl_hold"] = model.flag_hold(time, current, stop, flag, corner.vdd)
 
     # threshold of the transistors, and the STOP width there as the model's floor
     core, parameters["t_floor"], ladders = core_threshold(corner)
@@ -206,7 +211,8 @@ def characterise(corner):
     card_path.write_text(model_card({**parameters, "kick": 0}))
     # Only the returns below gain 1's own compression are used, which begins near 10 uA.
     small = sum(amplitude <= EXPANSION_UA for amplitude in CALIBRATION_UA)
-    model_time, _, _, _, linear, _ = model_pulses(corner.folder, "linear", card_path, CALIBRATION_UA, corner.vdd, 60e-9)
+    model_time, _, _, _, linear, _, _ = model_pulses(corner.folder, "linear", card_path, CALIBRATION_UA, corner.vdd,
+                                                     60e-9)
     early = time < starts[small]
     expansion = model.fit_expansion(time[early], shaper[early], model_time, linear, parameters["v_rest"], trip)
     parameters["expansion"] = float(np.clip(expansion, -0.5, 5))
@@ -248,8 +254,8 @@ def characterise(corner):
 
     # kick, the last ladder against the model's response without it
     card_path.write_text(model_card({**parameters, "kick": 0}))
-    model_time, model_current, _, _, linear, _ = model_pulses(corner.folder, "unkicked", card_path, edge["amplitudes"],
-                                                              corner.vdd, CORE_SPACING_S)
+    model_time, model_current, _, _, linear, _, _ = model_pulses(corner.folder, "unkicked", card_path,
+                                                                 edge["amplitudes"], corner.vdd, CORE_SPACING_S)
     model_starts = [start for start, _, _ in model.find_returns(model_time, model_current)]
     unkicked = model.shaper_input(model.windows(model_time, linear, model_starts, FIT_WINDOW_S),
                                   parameters["v_rest"], top, parameters["expansion"])
@@ -301,8 +307,8 @@ def core_threshold(corner):
     ladders = []
 
     def run(name, amplitudes):
-        time, current, stop, shaper, output = corner.pulses(f"core_threshold{name}", amplitudes, "transistors",
-                                                            spacing=CORE_SPACING_S, step=0.1e-9)
+        time, current, stop, shaper, output, _ = corner.pulses(f"core_threshold{name}", amplitudes, "transistors",
+                                                               spacing=CORE_SPACING_S, step=0.1e-9)
         ladders.append({"time": time, "current": current, "stop": stop, "shaper": shaper, "output": output,
                         "amplitudes": amplitudes})
         return firing(time, current, stop, corner.vdd)
@@ -315,8 +321,8 @@ def core_threshold(corner):
 
 def model_threshold(corner, card):
     def run(name, amplitudes):
-        time, current, stop, _, _, _ = model_pulses(corner.folder, f"threshold{name}", card, amplitudes, corner.vdd,
-                                                    MODEL_SPACING_S, step=0.05e-9)
+        time, current, stop, _, _, _, _ = model_pulses(corner.folder, f"threshold{name}", card, amplitudes,
+                                                       corner.vdd, MODEL_SPACING_S, step=0.05e-9)
         return firing(time, current, stop, corner.vdd)
 
     return search(run, MODEL_STEPS)[0]
@@ -338,9 +344,9 @@ def main():
         card_path.write_text(model_card(parameters))
 
         # the comparison return, transistors and model
-        time, current, stop, _, _ = corner.pulses("transistors", [COMPARISON_UA], "transistors")
+        time, current, stop, _, _, _ = corner.pulses("transistors", [COMPARISON_UA], "transistors")
         transistor_delay, transistor_width = model.stop_delay(time, current, stop, corner.vdd)
-        time, current, stop, _, _ = corner.pulses("model", [COMPARISON_UA], str(card_path))
+        time, current, stop, _, _, _ = corner.pulses("model", [COMPARISON_UA], str(card_path))
         model_delay, model_width = model.stop_delay(time, current, stop, corner.vdd)
 
         # the model's own small signal and noise, and its threshold
@@ -400,6 +406,7 @@ def main():
         "t_floor_ns": parameters["t_floor"] * 1e9,
         "i_active_ma": parameters["i_active"] * 1e3,
         "t_clear_ns": parameters["t_clear"] * 1e9,
+        "t_ovl_hold_ns": parameters["t_ovl_hold"] * 1e9,
         "r_bias_kohm": parameters["r_bias"] / 1e3,
     }
     for name, value in printed.items():

@@ -13,22 +13,25 @@ iin 0 apd_source pwl($returns)
 vreturn apd_source apd 0
 xbump apd in apd_bump
 
-ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel
+ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel
 * four flip-flop clock pins and the wire of tdc_load
 cstop stop 0 40f
+* one flip-flop data pin and the wire of flag_load
+covl ovl 0 22f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 $load
-save v(stop) i(vreturn) v(ndut#shaper) v(ndut#pole) v(ndut#shaper_out)
+save v(stop) v(ovl) i(vreturn) v(ndut#shaper) v(ndut#pole) v(ndut#shaper_out)
 tran $step $finish
 let stop = v(stop)
 let iin = i(vreturn)
 let shaper = v(ndut#shaper)
 let chain = v(ndut#pole)
 let output = v(ndut#shaper_out)
-wrdata pulse.txt stop iin shaper chain output
+let ovl = v(ovl)
+wrdata pulse.txt stop iin shaper chain output ovl
 .endc
 .end

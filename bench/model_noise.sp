@@ -9,9 +9,11 @@ vstop_en stop_en 0 $vdd
 ibias 0 ibias 10u
 ireturn 0 apd dc 0 ac 1
 xbump apd in apd_bump
-ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel
+ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel
 * four flip-flop clock pins and the wire of tdc_load
 cstop stop 0 40f
+* one flip-flop data pin and the wire of flag_load
+covl ovl 0 22f
 
 .control
 set num_threads=1

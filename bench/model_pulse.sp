@@ -26,12 +26,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 $load
-save v(stop) i(vreturn) $shaper $output
+save v(stop) v(ovl) i(vreturn) $shaper $output
 tran $step $finish
 let stop = v(stop)
 let iin = i(vreturn)
 let shaper = $shaper
 let output = $output
-wrdata pulse.txt stop iin shaper output
+let ovl = v(ovl)
+wrdata pulse.txt stop iin shaper output ovl
 .endc
 .end

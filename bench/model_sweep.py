@@ -75,14 +75,14 @@ def sweep(parameter_file, runs, output, command):
         values = dict(parameters[corner])
         vdd = values.pop("vdd")
         card.write_text(bench.model_card(values))
-        time, current, stop, _, _, _ = bench.model_pulses(folder / corner, "model", card, SWEEP_UA, vdd, SPACING_S)
+        time, current, stop, _, _, _, _ = bench.model_pulses(folder / corner, "model", card, SWEEP_UA, vdd, SPACING_S)
         columns[f"model_{corner}"] = delays(time, current, stop, vdd)
 
     # the transistors at tt, from the header and netlist of the bench run
     typical = pathlib.Path(runs).resolve() / "spec" / "model" / "tt"
     vdd = parameters["tt"]["vdd"]
     corner = bench.Corner(folder / "transistors", str(typical / "header.spice"), str(typical / "cells.spice"), vdd)
-    time, current, stop, _, _ = corner.pulses("tt", TRANSISTOR_UA, "transistors", spacing=100e-9)
+    time, current, stop, _, _, _ = corner.pulses("tt", TRANSISTOR_UA, "transistors", spacing=100e-9)
     transistors = {round(amplitude * 1e6, 3): (delay, count) for amplitude, delay, count in delays(time, current, stop, vdd)}
 
     with open(output, "w", newline="") as handle:

@@ -39,9 +39,9 @@ aanalog [ldo_en_d stop_en_d ready_d] [ldo_en stop_en ready] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 
 * the chain under test, and a reference that is never masked
-nrx in ibias vdd 0 rst_n ldo_en stop_en stop mask chain
+nrx in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl chain
 vldo_en_ref ldo_en_ref 0 pwl(0 0 10n 0 10.1n {vdd})
-nrx_ref in_ref ibias_ref vdd 0 vdd ldo_en_ref vdd stop_ref mask_ref chain
+nrx_ref in_ref ibias_ref vdd 0 vdd ldo_en_ref vdd stop_ref mask_ref ovl_ref chain
 .model chain amprel_rx_model
 
 .control

@@ -492,3 +492,36 @@ def forced_close(time, signal, vdd):
     if np.interp(closes[0], time, signal["sh_out"]) > 0.5 * vldo:
         raise ValueError("the shaper was idle when the mask closed, so the clear was not measured")
     return float(closes[0] - falls[0])
+
+
+def flag_hold(time, current, stop, flag, swing):
+    """From the fall of STOP to the fall of OVL on the largest return of a run.
+
+    OVL must be low before the first return and through every other return, and must rise once
+    in the window of the largest return and fall there after STOP has fallen.
+    """
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    rows = stop_edges(time, current, stop, swing)
+    largest = max(range(len(rows)), key=lambda index: rows[index]["amplitude"])
+    bounds = [row["start"] for row in rows[1:]] + [time[-1]]
+    if np.any(flag[time < rows[0]["start"]] > 0.5 * swing):
+        raise ValueError("OVL was high before the first return")
+    for index, (row, end) in enumerate(zip(rows, bounds)):
+        window = (time >= row["start"]) & (time <= end)
+        rises = edges.logic_edges(time[window], flag[window], swing)
+        if index != largest:
+            if np.any(flag[window] > 0.5 * swing):
+                raise ValueError(f"the {row['amplitude'] * 1e6:.3g} uA return set OVL")
+            continue
+        if len(rises) != 1:
+            raise ValueError(f"OVL rose {len(rises)} times on the {row['amplitude'] * 1e6:.3g} uA return")
+        if row["stop_fall"] is None:
+            raise ValueError(f"the {row['amplitude'] * 1e6:.3g} uA return gave no whole STOP pulse")
+        falls = edges.falling_edges(time[window], flag[window], 0.5 * swing, 0.6 * swing)
+        falls = falls[falls > rises[0]]
+        if len(falls) == 0:
+            raise ValueError(f"OVL did not fall after the {row['amplitude'] * 1e6:.3g} uA return")
+        if falls[0] < row["stop_fall"]:
+            raise ValueError("OVL fell before STOP")
+        return float(falls[0] - row["stop_fall"])

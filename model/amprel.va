@@ -1,11 +1,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
-    inout in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask;
-    electrical in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask;
+module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask, ovl);
+    inout in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask, ovl;
+    electrical in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask, ovl;
     electrical rise_noise, low1, low2, gain1, pair1, slope1, pair2, slope2, pole, shaper;
     electrical shaper_out, kick1, kick2, settle, delay, gates, one_shot, elapsed, clear, latch;
+    electrical overload, flag_timer, flag;
 
     // Defaults are the tt figures of the model testbench on the extracted core
     // (signoff sim signoff/amprel.toml model --corner tt), and each comment names its run.
@@ -50,6 +51,12 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
     parameter real t_settle = 729.8n from (0:inf);        // s, wake run
     parameter real t_clear = 24.4n from (0:inf);          // s, wake run
 
+    // overload flag
+    // i_ovl lies between the 70 uA return that left OVL low and the 100 uA return that set it in
+    // the tt walk sweep of the extracted core, and no run of the model testbench measures it.
+    parameter real i_ovl = 83.67u from (0:inf);           // A, walk sweep at tt
+    parameter real t_ovl_hold = 4.94n from (0:inf);       // s, calibration run, 300 uA return
+
     // supply and bias pins
     parameter real i_active = 426.7u from [0:inf);        // A, wake run
     parameter real r_bias = 75.48k from (0:inf);          // ohm, ac run operating point
@@ -65,6 +72,7 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
 
     real supply, half, reset_on, ldo_on, stop_on, signal, x, high_pass, ratio, limited, w1, w2, expanded;
     real kicked, pull_down, settled, active, delayed, expired, set, held, t_expire, idle, target, rate, forced, open;
+    real over, busy, t_release, released, flag_set, flag_clear;
 
     // a stage's output restored to a logic level
     analog function real sharp;
@@ -191,9 +199,28 @@ module amprel_rx_model(in, ibias, vdd, vss, rst_n, ldo_en, stop_en, stop, mask);
         I(latch) <+ 1e-15 * V(latch);
         open = 0.5 * (1 + tanh((V(latch) - 0.5) / 0.05)) * (1 - forced);
 
+        // overload flag
+        // The input current is copied onto a node of its own, for the same reason as gain 1's limit.
+        I(overload) <+ g0 * (V(overload) - signal / i_ovl);
+        over = 0.5 * (1 + tanh((V(overload) - 1) / 0.05));
+        // The flag follows the held STOP ahead of the mask gate, as the latch of amprel_stop does.
+        // Its timer restarts while the return is over i_ovl or STOP is held, and runs out one latch
+        // delay early, so OVL falls t_ovl_hold after STOP.
+        busy = 1 - (1 - over) * (1 - held);
+        t_release = max(t_ovl_hold - `M_LN2 * t_fast, 0.1 * t_fast);
+        I(flag_timer) <+ g0 * (ddt(V(flag_timer)) - (1 - busy) * (2 - V(flag_timer)) * `M_LN2 / t_release
+            + busy * V(flag_timer) / t_fast);
+        released = 0.5 * (1 + tanh((V(flag_timer) - 1) / 0.02));
+        flag_set = ldo_on * over;
+        flag_clear = (1 - flag_set) * (1 - ldo_on * (1 - released));
+        I(flag) <+ c_latch * ddt(V(flag));
+        I(flag) <+ -c_latch / t_fast * (flag_set * (1 - V(flag)) - flag_clear * V(flag)
+            + (1 - flag_set) * (1 - flag_clear) * (sharp(V(flag)) - V(flag)));
+
         // outputs
         I(stop, vss) <+ (V(stop, vss) - supply * open * held) / r_out;
         I(mask, vss) <+ (V(mask, vss) - supply * open) / r_out;
+        I(ovl, vss) <+ (V(ovl, vss) - supply * sharp(V(flag))) / r_out;
 
         // supply and bias
         I(vdd, vss) <+ i_active * ldo_on;

@@ -346,3 +346,27 @@ def test_saturated_swing():
     assert model.saturated_swing(time, wave, (40e-9, 50e-9), (50e-9, 90e-9)) == pytest.approx(0.67, abs=1e-3)
     with pytest.raises(ValueError):
         model.saturated_swing(time, wave, (40e-9, 40.05e-9), (50e-9, 90e-9))
+
+
+def flag_run(flag):
+    time = np.arange(0, 160e-9, 10e-12)
+    current = trapezoid(time, 40e-9, 20e-6) + trapezoid(time, 100e-9, 300e-6)
+    stop = ramp(time, 42e-9, 45e-9, 0, SWING) + ramp(time, 102e-9, 107e-9, 0, SWING)
+    return time, current, stop, flag(time)
+
+
+def test_flag_hold_after_stop():
+    run = flag_run(lambda time: ramp(time, 100.5e-9, 112e-9, 0, SWING))
+    assert model.flag_hold(*run, SWING) == pytest.approx(5e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("flag", [
+    lambda time: np.zeros_like(time),
+    lambda time: ramp(time, 40.5e-9, 50e-9, 0, SWING) + ramp(time, 100.5e-9, 112e-9, 0, SWING),
+    lambda time: ramp(time, 100.5e-9, 106e-9, 0, SWING),
+    lambda time: ramp(time, 100.5e-9, 170e-9, 0, SWING),
+    lambda time: ramp(time, 0, 112e-9, 0, SWING),
+])
+def test_flag_that_misses_fails(flag):
+    with pytest.raises(ValueError):
+        model.flag_hold(*flag_run(flag), SWING)

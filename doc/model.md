@@ -1,9 +1,9 @@
 # Receive chain model
 
-model/amprel.va holds amprel_rx_model, a behavioural model of amprel_rx in Verilog-A for OpenVAF. Its ports are those of amprel_rx in the same order, up to MASK. The overload flag OVL is not modelled, so a deck that swaps one for the other leaves out the last node of amprel_rx. `make model` compiles it into build/model/amprel.osdi. A deck loads it with `pre_osdi build/model/amprel.osdi` in its control section and instantiates it as an N device:
+model/amprel.va holds amprel_rx_model, a behavioural model of amprel_rx in Verilog-A for OpenVAF. Its ports are those of amprel_rx in the same order, so a deck can swap one for the other. `make model` compiles it into build/model/amprel.osdi. A deck loads it with `pre_osdi build/model/amprel.osdi` in its control section and instantiates it as an N device:
 
     .model amprel amprel_rx_model
-    ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask amprel
+    ndut in ibias vdd 0 rst_n ldo_en stop_en stop mask ovl amprel
 
 The model is written from smooth functions only, with ddt on inner nodes for every pole and delay and tanh for every decision. OpenVAF compiles cross, timer, transition, idtmod and absdelay, but evaluates them wrongly. The detector, the bump and the TDC load stay in the deck.
 
@@ -20,6 +20,7 @@ The model is written from smooth functions only, with ddt on inner nodes for eve
 | STOP_EN | input | value written into the mask latch while the shaper and STOP are idle |
 | STOP | output | VDD times the mask times the held stop delay, through 100 ohm |
 | MASK | output | VDD while the mask latch is open, through 100 ohm |
+| OVL | output | VDD while the overload flag is set, through 100 ohm |
 
 Logic inputs switch at VDD/2 through a tanh 50 mV wide.
 
@@ -67,6 +68,8 @@ The mask latch is a node m drawn toward STOP_EN with a time constant of 0.1 ns w
 
 where open is m restored to a logic level and gated by the clear, and held is STOP's level from the delayed copy and the one-shot.
 
+The overload flag is a latch set while the current into IN exceeds i_ovl and LDO_EN is high. It is held while STOP's held level is high, which is STOP ahead of the mask gate as in the flag latch of amprel_stop, and for t_ovl_hold after that level falls. A timer restarts while the return is above i_ovl or STOP is held, and once it has run for t_ovl_hold the latch is cleared. LDO_EN low clears it at once. The current is compared on an inner node through a tanh 5 % of i_ovl wide.
+
 The input noise current at IN has a white part, a flicker part and a part that rises with frequency, with a power density of
 
     in_white^2 + in_flicker^2 (1 MHz / f) + in_rise^2 (f / 1 GHz)^2
@@ -75,7 +78,7 @@ ngspice gives no noise at the inner nodes of an OSDI device, so the model's own 
 
 ## Parameters
 
-The defaults are the tt figures of the model testbench on the extracted core, from the run of `signoff sim signoff/amprel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` named under Results. Each run named below is a run of that testbench.
+The defaults are the tt figures of the model testbench on the extracted core, from the run of `signoff sim signoff/amprel.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` named under Results. t_ovl_hold comes from a later run at tt alone, also named there, and i_ovl from the walk sweep of the extracted core (`make walk-sweep`), because no run of the testbench measures it. Each run named below is a run of that testbench.
 
 | Parameter | tt default | Unit | Source |
 |---|---|---|---|
@@ -92,6 +95,8 @@ The defaults are the tt figures of the model testbench on the extracted core, fr
 | t_floor | 2.44 n | s | STOP width of the least return that gave STOP, core threshold runs |
 | t_settle | 730 n | s | wake run |
 | t_clear | 24.4 n | s | wake run |
+| i_ovl | 83.7 u | A | geometric mean of the greatest return that left OVL low (70 uA) and the least that set it (100 uA) in the walk sweep of the extracted core at tt, never measured by the testbench |
+| t_ovl_hold | 4.94 n | s | fall of STOP to the fall of OVL on the 300 uA return, calibration run |
 | i_active | 0.427 m | A | VDD current before the return, wake run |
 | r_bias | 75.5 k | ohm | V(IBIAS) over its 10 uA, ac run operating point |
 
@@ -103,7 +108,7 @@ The testbench is a command, `python3 -m bench.model`, with the decks bench/model
 |---|---|---|---|
 | ac | model_ac.sp | transistors | operating point, transimpedance, input admittance and output noise |
 | wake | model_wake.sp | transistors | settle time after LDO_EN, active current, and the clear under a long 300 uA return |
-| calibration | model_pulse.sp | transistors | returns of 4, 8, 20 and 300 uA for the shaper output and the stop delay |
+| calibration | model_pulse.sp | transistors | returns of 4, 8, 20 and 300 uA for the shaper output, the stop delay and the hold of OVL |
 | core_threshold0 to 2 | model_pulse.sp | transistors | the threshold search, the STOP width floor, and returns at the edge of switching |
 | linear | model_alone.sp | model | the model's response to the calibration returns, for the expansion |
 | unkicked | model_alone.sp | model | the model's response to the last core threshold ladder without the kick |
@@ -121,10 +126,11 @@ The fits are taken on windows from 0.5 ns before each return to 9.5 ns after its
 - The stop delay is fitted to the transistors' STOP edges, with the model's equations driven by the fitted shaper output, on the calibration returns and on every return of the core ladders that gave a whole STOP pulse. Driving it from the model's own output takes up the misfit of that output at large returns. The returns just past the threshold alone tell the slewed node from the gates, and the fit starts from three shares of the delay between them and keeps the best. STOP is held to t_floor in the fit as in the model.
 - The kick is fitted on the last core ladder, from g2_out of the transistors less the model's shaper input without a kick, against the fall of sh_out. The time constants come from a fixed logarithmic grid, the gain by least squares at each point of it, and a gain that comes out negative is taken as none.
 - The STOP width floor is the width of the STOP pulse of the least return that gave STOP in the core search.
+- The hold of the overload flag is the time from the fall of STOP to the fall of OVL on the 300 uA calibration return. OVL must be low before the first return and through the 4, 8 and 20 uA returns, and must rise once on the 300 uA return and fall after its STOP.
 
 The stop delay fit takes the STOP edges of the ladder returns that gave STOP, so the model's threshold is anchored by the timing of the returns just above the core's, and no fit takes the returns that gave none. The 5 uA comparison return runs on its own in the transistors run and in the model run, and no parameter is taken from it. The STOP delay is measured from the half height of the source current to STOP at VDD/2, as in the pulse testbench.
 
-The testbench prints delay_error_ns, the magnitude of the difference in STOP delay, threshold_ua and core_threshold_ua, the thresholds of the model and of the extracted core, threshold_error_pct, the model's threshold less the core's over the core's in percent with its sign, and every parameter as a figure with its unit. It exits non-zero when a run fails, writes no table, or leaves a figure unmeasured, when a threshold search cannot bracket the threshold, when the transimpedance fit misses by more than 0.2 rms in log magnitude and phase, when the shaper output fit misses by more than 0.1 of its swing rms, and when the stop delay fit misses STOP by more than 0.2 ns rms.
+The testbench prints delay_error_ns, the magnitude of the difference in STOP delay, threshold_ua and core_threshold_ua, the thresholds of the model and of the extracted core, threshold_error_pct, the model's threshold less the core's over the core's in percent with its sign, and every parameter as a figure with its unit. It exits non-zero when a run fails, writes no table, or leaves a figure unmeasured, when a threshold search cannot bracket the threshold, when the transimpedance fit misses by more than 0.2 rms in log magnitude and phase, when the shaper output fit misses by more than 0.1 of its swing rms, when the stop delay fit misses STOP by more than 0.2 ns rms, and when OVL does not behave as above on the calibration run.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -144,7 +150,11 @@ The figures below come from the model testbench at the five corners, `signoff si
 | ff_cold | 2.156 ns | 2.189 ns | 0.032 | 2.507 uA | 2.525 uA | 0.69 | 81 s |
 | ff_hot | 2.411 ns | 2.373 ns | 0.038 | 2.875 uA | 2.820 uA | -1.89 | 76 s |
 
-In the same run the model's input noise, 1 MHz to 1 GHz over midband, came within 2.2 nA rms of the transistors' at every corner (91.0 nA at ff_cold to 126.5 nA at ss_hot on the transistors), and the core threshold search took 39 to 45 s of the CPU of each corner.
+After the overload flag was added, `signoff sim signoff/amprel.toml model --corner tt --samples 0` gave a t_ovl_hold of 4.94 ns at tt, against 4.965 ns for the 300 uA return of the walk sweep, and the same delay_error_ns and threshold_error_pct as the table. The other corners were not run with the flag, so the model testbench has measured t_ovl_hold at tt only so far.
+
+The model alone with its defaults (bench/model_alone.sp, 0.01 ns step) gave no OVL for a 50 uA return. For a 300 uA return OVL rose 0.11 ns after the return's half height, 1.49 ns ahead of STOP, and fell 4.96 ns after the fall of STOP.
+
+In the five-corner run the model's input noise, 1 MHz to 1 GHz over midband, came within 2.2 nA rms of the transistors' at every corner (91.0 nA at ff_cold to 126.5 nA at ss_hot on the transistors), and the core threshold search took 39 to 45 s of the CPU of each corner.
 
 ## Delay against amplitude
 
@@ -152,7 +162,9 @@ In the same run the model's input noise, 1 MHz to 1 GHz over midband, came withi
 
 ## Differences from the transistors
 
-The model's shaper output is one slewed node, so it cannot follow sh_out on small and large returns alike. Its misfit is 0.020 to 0.043 of the swing rms over the corners, most of it on the edges of the large returns, and the stop delay fit takes it up, within 0.056 to 0.073 ns rms of the transistors' STOP edges. The STOP width floor is measured at the least return that gave STOP in the core search, which lies within 3.5 % of the threshold, so t_floor is the width of a STOP that only just fired. The supply current is a constant while LDO_EN is high. The model has no transient noise and no overload flag, and its inner nodes take VSS as 0 V.
+The model's shaper output is one slewed node, so it cannot follow sh_out on small and large returns alike. Its misfit is 0.020 to 0.043 of the swing rms over the corners, most of it on the edges of the large returns, and the stop delay fit takes it up, within 0.056 to 0.073 ns rms of the transistors' STOP edges. The STOP width floor is measured at the least return that gave STOP in the core search, which lies within 3.5 % of the threshold, so t_floor is the width of a STOP that only just fired. The supply current is a constant while LDO_EN is high. The model has no transient noise, and its inner nodes take VSS as 0 V.
+
+The overload flag is set by the current into IN, not by the input clamp, so its onset i_ovl is one figure for every corner. The walk sweep of the extracted core set OVL from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot, and the model testbench does not measure the onset at any corner, so a card from it keeps the tt default. The transistors' hold after STOP grows with the return, from 4.92 ns at 100 uA to 5.72 ns at 5 mA at tt in the walk sweep, while the model holds for t_ovl_hold at every amplitude, as measured on the 300 uA return. The model clears OVL while LDO_EN is low, where the transistors' flag may keep its level.
 
 ## Planted fault
 
