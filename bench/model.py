@@ -4,7 +4,6 @@ import os
 import pathlib
 import resource
 import string
-import subprocess
 import sys
 
 # The fits multiply long matrices, and a threaded BLAS spins every core for them while the
@@ -13,6 +12,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
+from bench import records
 from meas import edges, model, settle, spectrum, waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -41,8 +41,7 @@ MODEL_STEPS = (9, 9, 9)
 FIT_WINDOW_S = (-0.5e-9, 9.5e-9)
 
 
-class RunError(Exception):
-    pass
+RunError = records.RunError
 
 
 def returns(amplitudes_ua, first=40e-9, spacing=60e-9):
@@ -69,31 +68,12 @@ class Corner:
         return string.Template(text).substitute(common, **values)
 
     def run(self, name, deck, outputs, values=None):
-        """Run one deck in its own folder; every output must be written anew."""
-        folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        for output in outputs:
-            (folder / output).unlink(missing_ok=True)
-        (folder / "run.sp").write_text(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        print(f"model: {name} took {seconds:.1f} s of CPU", file=sys.stderr)
-        text = (folder / "run.log").read_text(errors="replace")
-        failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-        if result.returncode != 0 or failed:
-            raise RunError(f"{name}: ngspice failed ({result.returncode}) {' '.join(failed[:3])}")
-        tables = []
-        for output in outputs:
-            if not (folder / output).exists():
-                raise RunError(f"{name}: ngspice wrote no {output}")
-            if values and output in values:
-                tables.append(model.read_values(folder / output, values[output]))
-            else:
-                tables.append(waves.read_table(folder / output))
-        return tables
+        """Run one deck in its own folder and read its tables, through model.read_values where values names
+        the output; every output must be written anew."""
+        paths = records.run_deck(self.folder / name, deck, outputs, "model")
+        values = values or {}
+        return [model.read_values(path, values[output]) if output in values else waves.read_table(path)
+                for output, path in zip(outputs, paths)]
 
     def includes(self, *paths):
         cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

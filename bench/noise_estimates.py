@@ -1,14 +1,13 @@
 """Noise at the shaper input, the false STOP rate and the probability of a STOP at every corner,
 estimated from the ac and pulse testbenches."""
 
-import csv
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
 
+from bench import records
 from meas import noise, pulse, waves
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -20,33 +19,13 @@ COLUMNS = ["corner", "noise_mv", "nu0_mhz", "rest_v", "trip_v", "distance_mv", "
            "threshold_sigma_ua", "spread_ua", "amplitude_0p1_ua", "amplitude_50_ua", "amplitude_99p9_ua",
            "log10_stop_1u5", "log10_miss_5u"]
 PULSE_FIGURES = ("rest_v", "trip_v", "peak_5u_v", "threshold_ua")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BEGIN = "<!-- noise estimates: written by make noise-estimates from doc/data/noise_estimates.csv -->"
 END = "<!-- end of noise estimates -->"
 
 
 def read_figures(path, names):
     """The 'name = number' lines of a post log, which must hold every one of names; any other line fails."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    figures = {}
-    for line in filter(str.strip, lines):
-        match = FIGURE.match(line.strip())
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: unparsed line {line.strip()!r}")
-        figures[match.group(1)] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"{path} printed no {', '.join(missing)}")
-    return figures
+    return records.read_figures(path, names)
 
 
 def corner_figures(noise_table, nominal, thresholds):
@@ -97,27 +76,14 @@ def collect(ac_runs, pulse_runs, samples, corners=CORNERS):
 
 
 def write_record(rows, output, command):
-    with open(output, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({name: row[name] if isinstance(row[name], (str, int)) else f"{row[name]:.6g}"
-                             for name in COLUMNS})
+    cells = [[row[name] if isinstance(row[name], (str, int)) else f"{row[name]:.6g}" for name in COLUMNS]
+             for row in rows]
+    records.write_rows(output, command, COLUMNS, cells)
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    reader = csv.reader(lines)
-    if next(reader, None) != COLUMNS:
-        raise ValueError(f"{path} does not have the columns {','.join(COLUMNS)}")
-
     rows = []
-    for cells in reader:
+    for cells in records.read_rows(path, COLUMNS):
         if len(cells) != len(COLUMNS) or cells[0] not in CORNERS:
             raise ValueError(f"{path}: unparsed row {','.join(cells)}")
         try:
@@ -161,12 +127,7 @@ def markdown(rows):
 
 
 def replace_block(document, block, begin=BEGIN, end=END):
-    text = pathlib.Path(document).read_text()
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise ValueError(f"{document} must hold the markers {begin} and {end} once each, in that order")
-    head, rest = text.split(begin)
-    _, tail = rest.split(end)
-    pathlib.Path(document).write_text(f"{head}{begin}\n{block}\n{end}{tail}")
+    records.replace_block(document, block, begin, end)
 
 
 def main():

@@ -1,20 +1,17 @@
 """Trains of returns near the threshold on the extracted core, with the input noise injected as a seeded
 piecewise-linear current sized from .noise at the same corner, and the record of the trains."""
 
-import csv
 import math
 import os
 import pathlib
 import re
-import resource
 import string
-import subprocess
 import sys
 import zlib
 
 import numpy as np
 
-from bench.noise_estimates import replace_block
+from bench import records
 from meas import noise, noise_trains, spectrum, waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -36,10 +33,7 @@ COLUMNS = ["corner", "amplitude_ua", "seed", "returns", "none", "one", "two_or_m
            "false_stops", "false_stop_times_ns", "false_stop_widths_ns", "shaper_rms_mv", "noise_rms_mv"]
 BEGIN = "<!-- noise trains: written by make noise-trains from doc/data/noise_trains.csv -->"
 END = "<!-- end of noise trains -->"
-
-
-class RunError(Exception):
-    pass
+RunError = records.RunError
 
 
 def amplitude_ua(text):
@@ -150,26 +144,8 @@ def pulse_circuit(path):
 
 
 def run(folder, deck, outputs):
-    """Run one deck in its own folder; every output must be written anew."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"noise_trains: {folder.name} took {seconds:.1f} s of CPU", file=sys.stderr)
-
-    text = (folder / "run.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or failed:
-        raise RunError(f"{folder}: ngspice failed ({result.returncode}) {' '.join(failed[:3])}")
-    missing = [output for output in outputs if not (folder / output).exists()]
-    if missing:
-        raise RunError(f"{folder}: ngspice wrote no {', '.join(missing)}")
-    return [waves.read_table(folder / output) for output in outputs]
+    """Run one deck in its own folder and read its tables; every output must be written anew."""
+    return [waves.read_table(path) for path in records.run_deck(folder, deck, outputs, "noise_trains")]
 
 
 def noise_rms(noise_table):
@@ -255,26 +231,13 @@ def cell(row, name, digits):
 
 def write_record(rows, output, command):
     digits = {"amplitude_ua": 4, "shortest_stop_ns": 3, "shaper_rms_mv": 3, "noise_rms_mv": 3}
-    with open(output, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([cell(row, name, digits.get(name, 0)) for name in COLUMNS])
+    cells = [[cell(row, name, digits.get(name, 0)) for name in COLUMNS] for row in rows]
+    records.write_rows(output, command, COLUMNS, cells)
 
 
 def read_record(path):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    reader = csv.reader(lines)
-    if next(reader, None) != COLUMNS:
-        raise ValueError(f"{path} does not have the columns {','.join(COLUMNS)}")
-
     rows = []
-    for cells in reader:
+    for cells in records.read_rows(path, COLUMNS):
         if len(cells) != len(COLUMNS) or cells[0] not in CORNERS:
             raise ValueError(f"{path}: unparsed row {','.join(cells)}")
         row = dict(zip(COLUMNS, cells))
@@ -344,7 +307,7 @@ def main():
         *outputs, record, datasheet = sys.argv[2:]
         command = "make noise-trains: python3 -m bench.noise_trains " + " ".join(sys.argv[1:])
         write_record(collect(outputs), record, command)
-        replace_block(datasheet, markdown(read_record(record)), BEGIN, END)
+        records.replace_block(datasheet, markdown(read_record(record)), BEGIN, END)
     else:
         sys.exit("usage: noise_trains (under signoff sim) | collect OUTPUT... RECORD DATASHEET")
 

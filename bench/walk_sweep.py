@@ -1,6 +1,5 @@
 """STOP delay, width and overload flag of the extracted core against return amplitude, and the walk correction drawn from them."""
 
-import csv
 import math
 import pathlib
 import re
@@ -8,13 +7,14 @@ import sys
 
 import numpy as np
 
+from bench import records
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 REFERENCE = "tt"
 RESIDUAL_UA = (5.0, 5000.0)
 COLUMNS = ["corner", "amplitude_ua", "edges", "delay_ns", "width_ns", "ovl"]
 FLAGS = (0, 1)
 SCALES = {"m": 1e3, "u": 1.0, "n": 1e-3}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BEGIN = "<!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->"
 END = "<!-- end of walk tables -->"
 
@@ -32,25 +32,7 @@ def amplitude_ua(text):
 
 def read_figures(path):
     """Every 'name = number' line of a post log; any other line fails."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
-    figures = {}
-    for line in filter(str.strip, lines):
-        match = FIGURE.match(line.strip())
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: unparsed line {line.strip()!r}")
-        figures[match.group(1)] = value
-
-    missing = [name for name in ("amplitude_ua", "edges") if name not in figures]
-    if missing:
-        raise ValueError(f"{path} printed no {' or '.join(missing)}")
+    figures = records.read_figures(path, ("amplitude_ua", "edges"))
     if not ("delay_ns" in figures) == ("width_ns" in figures) == ("ovl" in figures):
         raise ValueError(f"{path} printed a delay, a width or a flag without the others")
     if figures.get("ovl", 0) not in FLAGS:
@@ -124,27 +106,14 @@ def sample_summary(rows):
 
 
 def write_sweep(rows, output, command, columns=COLUMNS):
-    with open(output, "w", newline="") as handle:
-        handle.write(f"# {command}\n")
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        writer.writerows(rows)
+    records.write_rows(output, command, columns, rows)
 
 
 def read_sweep(path, corners=CORNERS):
     """Amplitude, edges, delay, width and flag of each corner as arrays in rising amplitude, NaN where no STOP
     was measured."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    reader = csv.reader(lines)
-    if next(reader, None) != COLUMNS:
-        raise ValueError(f"{path} does not have the columns {','.join(COLUMNS)}")
-
     sweep = {corner: [] for corner in corners}
-    for row in reader:
+    for row in records.read_rows(path, COLUMNS):
         if len(row) != len(COLUMNS) or row[0] not in sweep:
             raise ValueError(f"{path}: unparsed row {','.join(row)}")
         try:
@@ -315,12 +284,7 @@ def markdown(tables, figures, reference=REFERENCE, span=RESIDUAL_UA):
 
 
 def replace_block(document, block):
-    text = pathlib.Path(document).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ValueError(f"{document} must hold the walk table markers once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    pathlib.Path(document).write_text(f"{head}{BEGIN}\n{block}\n{END}{tail}")
+    records.replace_block(document, block, BEGIN, END)
 
 
 def main():
