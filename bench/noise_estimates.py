@@ -83,9 +83,7 @@ def write_record(rows, output, command):
 
 def read_record(path):
     rows = []
-    for cells in records.read_rows(path, COLUMNS):
-        if len(cells) != len(COLUMNS) or cells[0] not in CORNERS:
-            raise ValueError(f"{path}: unparsed row {','.join(cells)}")
+    for cells in records.read_rows(path, COLUMNS, CORNERS):
         try:
             values = [float(cell) for cell in cells[1:]]
         except ValueError as error:

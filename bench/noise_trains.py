@@ -237,9 +237,7 @@ def write_record(rows, output, command):
 
 def read_record(path):
     rows = []
-    for cells in records.read_rows(path, COLUMNS):
-        if len(cells) != len(COLUMNS) or cells[0] not in CORNERS:
-            raise ValueError(f"{path}: unparsed row {','.join(cells)}")
+    for cells in records.read_rows(path, COLUMNS, CORNERS):
         row = dict(zip(COLUMNS, cells))
         try:
             for name in ("amplitude_ua", "shortest_stop_ns", "shaper_rms_mv", "noise_rms_mv"):

@@ -39,8 +39,9 @@ def read_figures(path, names=()):
     return figures
 
 
-def read_rows(path, columns):
-    """The rows of a CSV record as lists of text, after its '#' lines and a header that must be columns."""
+def read_rows(path, columns, corners):
+    """The rows of a CSV record as lists of text, after its '#' lines and a header that must be columns.
+    Every row must have a cell for each column and begin with one of corners."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if not line.startswith("#")]
@@ -50,7 +51,12 @@ def read_rows(path, columns):
     reader = csv.reader(lines)
     if next(reader, None) != list(columns):
         raise ValueError(f"{path} does not have the columns {','.join(columns)}")
-    return list(reader)
+
+    rows = list(reader)
+    for row in rows:
+        if len(row) != len(columns) or row[0] not in corners:
+            raise ValueError(f"{path}: unparsed row {','.join(row)}")
+    return rows
 
 
 def write_rows(output, command, columns, rows):

@@ -113,9 +113,7 @@ def read_sweep(path, corners=CORNERS):
     """Amplitude, edges, delay, width and flag of each corner as arrays in rising amplitude, NaN where no STOP
     was measured."""
     sweep = {corner: [] for corner in corners}
-    for row in records.read_rows(path, COLUMNS):
-        if len(row) != len(COLUMNS) or row[0] not in sweep:
-            raise ValueError(f"{path}: unparsed row {','.join(row)}")
+    for row in records.read_rows(path, COLUMNS, corners):
         try:
             values = [float(row[1]), int(row[2]), *(float(cell) if cell else math.nan for cell in row[3:])]
         except ValueError as error:

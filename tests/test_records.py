@@ -6,6 +6,7 @@ from bench import records
 
 BEGIN = "<!-- block -->"
 END = "<!-- end of block -->"
+CORNERS = ("tt", "ff_hot")
 
 
 def fake_ngspice(monkeypatch, folder, script):
@@ -40,17 +41,21 @@ def test_record_written_and_read_back(tmp_path):
     path = tmp_path / "record.csv"
     records.write_rows(path, "make sweep: collect runs", ["corner", "width_ns"], [["tt", "2.5"], ["ff_hot", ""]])
     assert path.read_bytes() == b"# make sweep: collect runs\ncorner,width_ns\r\ntt,2.5\r\nff_hot,\r\n"
-    assert records.read_rows(path, ("corner", "width_ns")) == [["tt", "2.5"], ["ff_hot", ""]]
+    assert records.read_rows(path, ("corner", "width_ns"), CORNERS) == [["tt", "2.5"], ["ff_hot", ""]]
 
 
-def test_record_without_its_header_fails(tmp_path):
+def test_records_without_their_header_or_with_garbled_rows_fail(tmp_path):
     path = tmp_path / "record.csv"
     with pytest.raises(ValueError, match="cannot read"):
-        records.read_rows(path, ["corner", "width_ns"])
+        records.read_rows(path, ["corner", "width_ns"], CORNERS)
     for text in ("", "# only the command\n", "corner,width\ntt,2.5\n", "tt,2.5\ncorner,width_ns\n"):
         path.write_text(text)
         with pytest.raises(ValueError, match="does not have the columns corner,width_ns"):
-            records.read_rows(path, ["corner", "width_ns"])
+            records.read_rows(path, ["corner", "width_ns"], CORNERS)
+    for row in ("tt", "tt,2.5,1", "fs,2.5"):
+        path.write_text(f"corner,width_ns\n{row}\n")
+        with pytest.raises(ValueError, match="unparsed row"):
+            records.read_rows(path, ["corner", "width_ns"], CORNERS)
 
 
 def test_block_replaced_between_its_markers(tmp_path):
