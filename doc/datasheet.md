@@ -2,16 +2,16 @@
 
 Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA, and a sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
 
-The input stage is a regulated cascode whose booster loop holds the input node. Two self-biased inverter gain stages follow through MIM coupling capacitors, then a shaper inverter drawn from the same unit devices as the second gain stage, so that an offset current into that stage sets the threshold and the trip points track over process. An LDO supplies the chain at 1.4 V. amprel_stop restores the shaper output to 1.8 V and holds the STOP mask latch, which changes only while the shaper is idle.
+The input stage is a regulated cascode whose booster loop holds the input node. Two self-biased inverter gain stages follow through MIM coupling capacitors, then a shaper inverter drawn from the same unit devices as the second gain stage, so that an offset current into that stage sets the threshold and the trip points track over process. An LDO supplies the chain at 1.4 V. amprel_stop restores the shaper output to 1.8 V, holds every STOP for a minimum time, latches the overload flag OVL from a copy of the input clamp's trigger current, and holds the STOP mask latch, which changes only while STOP is low.
 
 ```
              VDD 1.8 V                          VLDO 1.4 V
                |                                    |
   IBIAS --> [ amprel_bias ] ----> [ amprel_ldo ] ---+-------------------------+
                                         ^ LDO_EN    |                         |
- IN --+-- [ amprel_rgc ] --Cc1-- [ amprel_gain ] --Cc2-- [ amprel_gain | amprel_shaper ] --+-- [ amprel_stop ] --> STOP
-      |    (booster loop)                                 threshold offset IOFS           (mask latch) |  ^ STOP_EN
-   [ clamp ]                                                                                    MASK v  |
+ IN --+-- [ amprel_rgc ] --Cc1-- [ amprel_gain ] --Cc2-- [ amprel_gain | amprel_shaper ] --+-- [ amprel_stop ] --> STOP, OVL
+      |    (booster loop)                                 threshold offset IOFS                  ^      |  ^ STOP_EN
+   [ clamp ] --- overload sense -----------------------------------------------------------------+ MASK v  |
  CLK, RST_N, EN_RANGE, WAKE_LOAD, WAKE_CYCLES[7:0] --> [ amprel_sequencer ] ----> LDO_EN, STOP_EN, READY
 ```
 
@@ -28,8 +28,9 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | EN_RANGE | input | 1.8 V CMOS | high for a ranging window, asynchronous to CLK |
 | WAKE_LOAD | input | 1.8 V CMOS | asynchronous write strobe of the wake count |
 | WAKE_CYCLES[7:0] | input | 1.8 V CMOS | wake count N, 0 taken as 256 |
-| STOP | output | 1.8 V CMOS | one rising edge for each detected return |
+| STOP | output | 1.8 V CMOS | one rising edge for each detected return, high for 1.3 ns or more |
 | READY | output | 1.8 V CMOS | high while the STOP mask is open |
+| OVL | output | 1.8 V CMOS | overload flag, high from a return that turns the input clamp on until after the fall of its STOP |
 
 ## Absolute maximum ratings
 
@@ -52,11 +53,25 @@ The count must cover the chain's start-up. After LDO_EN the shaper input crosses
 
 ### Detection
 
-A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.2 to 3.3 ns after the half height of the return, earlier for larger returns, and stays high for 2 ns or more from 5 uA up. A return just above the threshold gives a shorter STOP, because the shaper input barely crosses its trip point (0.33 ns for 3 uA at ff_hot in the walk sweep), so the TDC must tolerate a runt STOP from such a return. Every return from 3 uA to 5 mA gave exactly one edge at every corner (`make walk-sweep`), and so did 10 mA (recovery testbench).
+A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.0 to 3.9 ns after the half height of the return, earlier for larger returns (`make walk-sweep`).
+
+A return that only grazes the trip point gives a short excursion of the shaper, so amprel_stop holds STOP for a minimum time from its rise. A latch set by the delayed copy of the shaper output stays set until that copy has ended and an RC timer of one poly segment and a MOS capacitor has run out, 1.3 to 1.5 ns after the rise. A wider STOP is left as the shaper makes it, so the width still rises with amplitude above the floor. The mask latch sees the held copy in place of the shaper, so it still changes only while STOP is low. Returns of 2.5 to 4 uA gave STOP pulses of 1.7 ns or more at every corner, alone and 40 ns after a 300 uA return (recovery testbench), and every return from 3 uA to 5 mA gave exactly one edge at every corner (`make walk-sweep`), as did 10 mA (recovery testbench).
+
+Returns near the threshold were also run with 10 fixed-seed mismatch samples at each corner on the extracted core (walk testbench, `make near-threshold`, doc/data/near_threshold.csv). The table gives the samples that gave one STOP edge. No sample gave two, and every STOP was 2.25 ns wide or more, above the floor of the minimum-width latch.
+
+| Corner | 2.5 uA | 3 uA | 3.5 uA | 4 uA | Shortest STOP (ns) |
+|---|---|---|---|---|---|
+| tt | 5 of 10 | 10 of 10 | 10 of 10 | 10 of 10 | 2.38 |
+| ss_cold | 0 of 10 | 10 of 10 | 10 of 10 | 10 of 10 | 2.66 |
+| ss_hot | 0 of 10 | 10 of 10 | 10 of 10 | 10 of 10 | 2.45 |
+| ff_cold | 3 of 10 | 10 of 10 | 10 of 10 | 10 of 10 | 2.32 |
+| ff_hot | 0 of 10 | 9 of 10 | 10 of 10 | 10 of 10 | 2.25 |
 
 ### Large returns
 
 A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.27 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.57 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one STOP of 1.4 ns or more but comes up to 0.73 ns late.
+
+A copy of the clamp's trigger current runs along the core to amprel_stop, where it sets the overload flag OVL. OVL is held while STOP is high and falls once STOP has ended and the minimum-width timer has recharged, 3.6 to 8.5 ns after the fall of STOP (`make walk-sweep`, extracted core), later for larger returns because the trigger current decays slowly after them. A TDC that captures OVL at the fall of STOP therefore reads it with hold time to spare, and OVL is low again well before the STOP of a return 20 ns later ends. The flag marks the returns whose STOP width no longer rises with amplitude (section Walk correction). It is set from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot (`make walk-sweep`). OVL is valid while READY is high. In power-down the flag's latch keeps its last state, which is low unless a flagged return ended within about 10 ns of the fall of LDO_EN, and such a flag clears once the chain has settled in the next window, before READY.
 
 ### End of a window
 
@@ -122,7 +137,7 @@ The threshold referred to the input lies between 2.6 uA, which gave no STOP, and
 
 ## Recovery after large returns
 
-The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA return 30 ns after a 300 uA, a 1 mA and a 70 uA return, a 5 mA return, the same pairs 20 ns apart, and a 10 mA return. The added delay is the STOP delay of the second return less that of the reference. The shaper input is compared with its rest level 30 ns after the start of the 1 mA return, just before the 5 uA return reaches it. The table comes from the extracted core at the five corners, with no mismatch.
+The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA return 30 ns after a 300 uA, a 1 mA and a 70 uA return, a 5 mA return, the same pairs 20 ns apart, and a 10 mA return. It then sends returns of 2.5, 3, 3.5 and 4 uA alone, 100 ns apart, and a 3.5 uA and a 2.5 uA return 40 ns after a 300 uA return. The added delay is the STOP delay of the second return less that of the same return alone. The shaper input is compared with its rest level 30 ns after the start of the 1 mA return, just before the 5 uA return reaches it. The table comes from the extracted core at the five corners, with no mismatch.
 
 <!-- recovery table -->
 | Parameter | Minimum | Typical | Maximum | Unit |
@@ -159,18 +174,18 @@ ngspice's devices make no noise in transient, so every figure of this section is
 | Corner | Shaper input noise (mV rms) | nu0 (MHz) | Rest to trip point (mV) | Distance over rms | False STOP rate (per s) |
 |---|---|---|---|---|---|
 | tt | 12.99 | 285 | 336 | 25.9 | 2.1e-137 |
-| ss_cold | 10.23 | 254 | 272 | 26.5 | 3.9e-145 |
+| ss_cold | 10.23 | 254 | 272 | 26.5 | 4.0e-145 |
 | ss_hot | 12.29 | 264 | 288 | 23.5 | 9.1e-112 |
 | ff_cold | 12.23 | 302 | 385 | 31.4 | 5.0e-207 |
 | ff_hot | 11.07 | 292 | 409 | 37.0 | 7.3e-289 |
 
 | Corner | Threshold, mean of 20 samples (uA) | Mismatch spread (uA) | Input noise at the peak (uA rms) | Amplitude, 0.1 % STOP (uA) | Amplitude, 50 % STOP (uA) | Amplitude, 99.9 % STOP (uA) | STOP for 1.5 uA | No STOP for 5 uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.34 | 0.031 | 0.090 | 2.05 | 2.34 | 2.64 | 6.5e-19 | 6.2e-171 |
-| ss_cold | 2.18 | 0.038 | 0.082 | 1.90 | 2.18 | 2.46 | 2.3e-14 | 9.4e-212 |
-| ss_hot | 2.30 | 0.028 | 0.098 | 1.99 | 2.30 | 2.62 | 1.7e-15 | 1.3e-154 |
-| ff_cold | 2.54 | 0.040 | 0.080 | 2.26 | 2.54 | 2.81 | 4.5e-31 | 1.5e-165 |
-| ff_hot | 2.99 | 0.037 | 0.081 | 2.72 | 2.99 | 3.27 | 1.6e-63 | 1.3e-113 |
+| tt | 2.34 | 0.040 | 0.090 | 2.03 | 2.34 | 2.64 | 1.3e-17 | 4.0e-160 |
+| ss_cold | 2.18 | 0.044 | 0.082 | 1.89 | 2.18 | 2.47 | 1.4e-13 | 7.7e-201 |
+| ss_hot | 2.30 | 0.037 | 0.098 | 1.97 | 2.30 | 2.62 | 1.3e-14 | 1.5e-146 |
+| ff_cold | 2.53 | 0.050 | 0.080 | 2.24 | 2.53 | 2.82 | 8.6e-28 | 2.7e-149 |
+| ff_hot | 2.98 | 0.050 | 0.081 | 2.69 | 2.98 | 3.28 | 1.3e-55 | 5.8e-101 |
 <!-- end of noise estimates -->
 
 The distance is at least 23 times the rms noise at every corner, so noise alone gives no false STOP. The rate is an upper bound, because the pulse testbench reads the trip point at gain 2's input bias, about 15 mV below the shaper's own.
@@ -183,13 +198,13 @@ The trains below carry the noise in transient. They run the pulse testbench's ci
 | Corner | Return (uA) | Returns | No STOP | One STOP | Two or more | Shortest STOP (ns) | False STOPs between returns |
 |---|---|---|---|---|---|---|---|
 | tt | 2.3 | 30 | 30 | 0 | 0 |  | 0 |
-| tt | 2.5 | 30 | 8 | 22 | 0 | 2.41 | 0 |
-| tt | 2.7 | 30 | 0 | 30 | 0 | 2.43 | 0 |
-| tt | 3 | 30 | 0 | 30 | 0 | 2.47 | 0 |
+| tt | 2.5 | 30 | 8 | 22 | 0 | 2.40 | 0 |
+| tt | 2.7 | 30 | 0 | 30 | 0 | 2.40 | 0 |
+| tt | 3 | 30 | 0 | 30 | 0 | 2.42 | 0 |
 | ff_hot | 2.5 | 30 | 30 | 0 | 0 |  | 0 |
-| ff_hot | 2.7 | 30 | 29 | 1 | 0 | 2.31 | 0 |
+| ff_hot | 2.7 | 30 | 29 | 1 | 0 | 2.30 | 0 |
 | ff_hot | 2.9 | 30 | 15 | 15 | 0 | 2.29 | 0 |
-| ff_hot | 3.1 | 30 | 0 | 30 | 0 | 2.30 | 0 |
+| ff_hot | 3.1 | 30 | 0 | 30 | 0 | 2.29 | 0 |
 
 | Corner | Shaper input, transient without returns (mV rms) | .noise, 1 MHz to 1 GHz (mV rms) | Ratio | False STOPs |
 |---|---|---|---|---|
@@ -201,7 +216,7 @@ No run gave a STOP between returns.
 
 The runs without returns matched .noise within 2 %. The trains have no mismatch. At tt they put the middle of the transition near 2.45 uA, about 0.1 uA above the estimate, and at ff_hot near 2.9 uA, about 0.1 uA below it. At both corners the returns go from at most 1 STOP in 30 to 30 in 30 within 0.4 uA on the grid of 0.2 uA, as the noise alone predicts (about 0.3 uA from 3 % to 97 %). Every STOP was 2.29 ns or longer, no return gave two STOP edges, and 37 us of noise at the two corners gave no false STOP.
 
-The tables come from `make noise-estimates` (doc/data/noise_estimates.csv) and `make noise-trains` (doc/data/noise_trains.csv), run at commit 3a86178, whose amprel_stop holds every STOP for at least 1.3 ns and sets the overload flag.
+The tables come from `make noise-estimates` (doc/data/noise_estimates.csv) and `make noise-trains` (doc/data/noise_trains.csv), run at commit 9f5f6df, whose amprel_stop holds every STOP for at least 1.3 ns and sets the overload flag.
 
 ## Timing
 
@@ -225,56 +240,56 @@ The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window
 
 ![STOP delay against return amplitude](datasheet_stop_delay.png)
 
-The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.035 ns of them from 5 uA to 1 mA. It gives no STOP up to 3 uA and one from 4.2 uA at every corner, where the extracted core already gave STOP at 2.7 uA, so the curves do not hold near the threshold.
+The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.02 ns of them at 5 uA, where its delay is fitted, and runs up to 0.13 ns late from 300 uA to 1 mA. On the sweep's grid it gives no STOP at 2.5 uA and one from 2.97 uA at every corner, where the extracted core gave one at 2.5 uA, and the model testbench puts its threshold within 1.9 % of the core's at every corner (section Model).
 
 ## Walk correction
 
 The STOP width is the time that the shaper input spends above its trip point, so it grows with the return's amplitude while the delay shrinks. A TDC that time-stamps both edges of STOP can take the walk out of the rising edge with a table from width to delay. The delay that the table gives at the measured width is subtracted from the time stamp of the rising edge.
 
-The width rises only up to 50 to 100 uA. Above that the input clamp ends every return at about the same time, whatever its amplitude, so the width falls back to 4 to 6 ns and then stays nearly flat up to 5 mA, while the delay still shrinks by about 0.2 ns. A width in that range stands for either a return of 20 to 50 uA or a large one, and the correction leaves up to 0.6 ns of walk instead of the 1.1 to 1.3 ns without it. The same sweep of the core before the clamp change (doc/data/walk_sweep.csv as committed in 80a3cf4) gave a width that rose to 10 to 11 ns at 5 mA and residuals of 0.06 to 0.18 ns, but that core lost a 5 uA return 30 ns after a 300 uA return.
+The width rises with amplitude up to 50 to 100 uA. Above that the input clamp ends every return at about the same time, whatever its amplitude, so the width falls back to 4 to 6 ns and then stays nearly flat up to 5 mA, while the delay still shrinks by about 0.2 ns. Those are exactly the returns that turn the clamp on, so OVL marks them, and the TDC keeps OVL with its time stamps and uses one table for each value of the flag. The flag is set from the amplitude where the width falls back at each corner (the OVL column below), so the width rises with amplitude among the returns of each flag value up to 100 to 200 uA. Among the flagged returns the width carries no amplitude, and their delays spread over 0.22 to 0.28 ns. That spread is most of the walk left after correction, 0.23 to 0.35 ns from 5 uA to 5 mA with each corner's own table, against 1.1 to 1.4 ns without correction. The project's target of 0.2 ns is not met (signoff/pending, doc/notes/walk-table-overload-flag.md).
 
 ![STOP delay and width against return amplitude at the five corners](datasheet_walk.png)
 
 The tables and the plot come from the walk testbench on the extracted core, one return at each of 21 amplitudes from 3 uA to 5 mA at each of the five corners, with no mismatch (`make walk-sweep`, doc/data/walk_sweep.csv, drawn by doc/plots/walk.py). The delay runs from the half height of the return to the rise of STOP through half of VDD, and the width is taken at half of VDD. The same target writes the tables below from that record.
 
-The walk is the spread of the delay, largest less smallest, over the returns from 5 uA to 1 mA. The residual is the same spread after correction, where the table's delay is interpolated linearly in width. A corner's own table gives back its own entries exactly, so each amplitude is corrected with the table of the other amplitudes. That table is twice as coarse around the amplitude, so the residual with the own table is pessimistic for a table of the sweep's spacing. At tt the tt table is the own table. The spread leaves out any offset common to every amplitude, such as the one that the tt table leaves at another corner. An amplitude is listed under "Width does not rise" when its width is not above that of every lower amplitude, because a width there stands for more than one delay. The tables that the residuals use hold only the amplitudes whose width rises, and a width beyond either end of a table is read as that end, as a TDC would read it.
+The walk is the spread of the delay, largest less smallest, over the returns from 5 uA to 5 mA. The residual is the same spread after correction, where the table's delay is interpolated linearly in width within the table of the return's flag value. A corner's own table gives back its own entries exactly, so each amplitude is corrected with the table of the other amplitudes of its flag value, and a table left with none keeps its one entry as a constant. That table is twice as coarse around the amplitude, so the residual with the own table is pessimistic for a table of the sweep's spacing. At tt the tt table is the own table. The spread leaves out any offset common to every amplitude, such as the one that the tt table leaves at another corner. An amplitude is listed under "Width does not rise" when its width is not above that of every lower amplitude of the same flag value, because a width there stands for more than one delay. A width marked OVL was taken with the flag high at the fall of STOP. The tables that the residuals use hold only the amplitudes whose width rises, and a width beyond either end of a table is read as that end, as a TDC would read it.
 
 <!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->
 | Amplitude | tt width (ns) | tt delay (ns) | ss_cold width (ns) | ss_cold delay (ns) | ss_hot width (ns) | ss_hot delay (ns) | ff_cold width (ns) | ff_cold delay (ns) | ff_hot width (ns) | ff_hot delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3 uA | 1.449 | 3.361 | 0.612 | 4.381 | 0.970 | 4.015 | 1.572 | 2.945 | 0.331 | 3.689 |
-| 4 uA | 2.260 | 2.914 | 1.962 | 3.560 | 2.187 | 3.421 | 2.278 | 2.471 | 2.222 | 2.792 |
-| 5 uA | 2.594 | 2.700 | 2.359 | 3.298 | 2.628 | 3.174 | 2.609 | 2.254 | 2.681 | 2.502 |
-| 7 uA | 2.973 | 2.470 | 2.739 | 3.023 | 3.067 | 2.911 | 3.014 | 2.027 | 3.190 | 2.216 |
-| 10 uA | 3.326 | 2.293 | 3.059 | 2.812 | 3.431 | 2.709 | 3.418 | 1.856 | 3.670 | 2.008 |
-| 15 uA | 3.718 | 2.139 | 3.405 | 2.630 | 3.804 | 2.533 | 3.905 | 1.710 | 4.253 | 1.836 |
-| 20 uA | 4.049 | 2.050 | 3.649 | 2.525 | 4.080 | 2.431 | 4.344 | 1.628 | 4.762 | 1.740 |
-| 30 uA | 4.646 | 1.945 | 4.085 | 2.402 | 4.579 | 2.312 | 5.118 | 1.531 | 5.623 | 1.630 |
-| 50 uA | 5.697 | 1.840 | 4.898 | 2.278 | 5.474 | 2.192 | 6.412 | 1.434 | 7.005 | 1.520 |
-| 70 uA | 6.778 | 1.783 | 5.881 | 2.211 | 6.480 | 2.127 | 7.575 | 1.382 | 6.385 | 1.461 |
-| 100 uA | 4.685 | 1.731 | 7.502 | 2.152 | 5.333 | 2.068 | 3.979 | 1.334 | 4.047 | 1.409 |
-| 150 uA | 5.848 | 1.682 | 5.689 | 2.097 | 5.462 | 2.014 | 5.732 | 1.289 | 4.930 | 1.359 |
-| 200 uA | 5.603 | 1.653 | 6.081 | 2.066 | 5.860 | 1.981 | 6.173 | 1.263 | 4.838 | 1.330 |
-| 300 uA | 5.109 | 1.620 | 5.704 | 2.030 | 5.177 | 1.944 | 5.285 | 1.233 | 4.274 | 1.297 |
-| 500 uA | 4.759 | 1.590 | 5.431 | 1.999 | 4.960 | 1.911 | 4.234 | 1.205 | 4.326 | 1.267 |
-| 700 uA | 4.753 | 1.576 | 5.391 | 1.985 | 4.961 | 1.895 | 4.035 | 1.192 | 4.390 | 1.254 |
-| 1 mA | 4.771 | 1.566 | 5.392 | 1.973 | 4.981 | 1.882 | 4.002 | 1.183 | 4.447 | 1.243 |
-| 1.5 mA | 4.798 | 1.556 | 5.404 | 1.960 | 5.012 | 1.869 | 4.005 | 1.176 | 4.502 | 1.232 |
-| 2 mA | 4.819 | 1.549 | 5.413 | 1.952 | 5.034 | 1.860 | 4.011 | 1.171 | 4.536 | 1.225 |
-| 3 mA | 4.845 | 1.541 | 5.424 | 1.941 | 5.061 | 1.849 | 4.020 | 1.165 | 4.578 | 1.215 |
-| 5 mA | 4.869 | 1.529 | 5.428 | 1.928 | 5.084 | 1.835 | 4.030 | 1.156 | 4.620 | 1.202 |
+| 3 uA | 2.457 | 3.180 | 2.713 | 3.950 | 2.511 | 3.787 | 2.384 | 2.843 | 2.304 | 3.489 |
+| 4 uA | 2.725 | 2.740 | 2.840 | 3.341 | 2.784 | 3.260 | 2.642 | 2.368 | 2.487 | 2.695 |
+| 5 uA | 2.942 | 2.527 | 3.011 | 3.076 | 3.014 | 3.014 | 2.887 | 2.151 | 2.801 | 2.407 |
+| 7 uA | 3.239 | 2.296 | 3.257 | 2.797 | 3.321 | 2.750 | 3.223 | 1.924 | 3.236 | 2.122 |
+| 10 uA | 3.548 | 2.118 | 3.507 | 2.585 | 3.622 | 2.547 | 3.587 | 1.752 | 3.683 | 1.916 |
+| 15 uA | 3.914 | 1.963 | 3.810 | 2.401 | 3.962 | 2.370 | 4.051 | 1.606 | 4.249 | 1.744 |
+| 20 uA | 4.230 | 1.874 | 4.036 | 2.296 | 4.224 | 2.268 | 4.478 | 1.523 | 4.751 | 1.648 |
+| 30 uA | 4.819 | 1.770 | 4.453 | 2.173 | 4.709 | 2.149 | 5.248 | 1.427 | 5.615 | 1.538 |
+| 50 uA | 5.869 | 1.664 | 5.253 | 2.049 | 5.601 | 2.029 | 6.543 | 1.329 | 7.008 | 1.428 |
+| 70 uA | 6.950 | 1.608 | 6.229 | 1.982 | 6.606 | 1.964 | 7.710 | 1.277 | 7.063 OVL | 1.370 |
+| 100 uA | 4.909 OVL | 1.556 | 7.836 | 1.922 | 5.712 OVL | 1.905 | 4.198 OVL | 1.229 | 3.948 OVL | 1.317 |
+| 150 uA | 5.476 OVL | 1.507 | 5.716 OVL | 1.868 | 5.203 OVL | 1.851 | 5.031 OVL | 1.185 | 4.336 OVL | 1.268 |
+| 200 uA | 5.637 OVL | 1.478 | 6.381 OVL | 1.835 | 5.746 OVL | 1.817 | 6.094 OVL | 1.158 | 4.463 OVL | 1.238 |
+| 300 uA | 4.891 OVL | 1.444 | 5.663 OVL | 1.803 | 5.008 OVL | 1.785 | 4.523 OVL | 1.127 | 4.096 OVL | 1.205 |
+| 500 uA | 4.548 OVL | 1.416 | 5.341 OVL | 1.767 | 4.759 OVL | 1.745 | 4.005 OVL | 1.104 | 4.154 OVL | 1.178 |
+| 700 uA | 4.548 OVL | 1.396 | 5.277 OVL | 1.746 | 4.755 OVL | 1.723 | 3.921 OVL | 1.088 | 4.215 OVL | 1.158 |
+| 1 mA | 4.556 OVL | 1.384 | 5.252 OVL | 1.733 | 4.770 OVL | 1.708 | 3.927 OVL | 1.073 | 4.265 OVL | 1.143 |
+| 1.5 mA | 4.573 OVL | 1.372 | 5.246 OVL | 1.716 | 4.794 OVL | 1.692 | 3.941 OVL | 1.065 | 4.312 OVL | 1.130 |
+| 2 mA | 4.587 OVL | 1.362 | 5.243 OVL | 1.705 | 4.811 OVL | 1.680 | 3.951 OVL | 1.058 | 4.342 OVL | 1.120 |
+| 3 mA | 4.606 OVL | 1.348 | 5.236 OVL | 1.689 | 4.830 OVL | 1.664 | 3.964 OVL | 1.047 | 4.379 OVL | 1.105 |
+| 5 mA | 4.622 OVL | 1.332 | 5.215 OVL | 1.673 | 4.843 OVL | 1.646 | 3.975 OVL | 1.033 | 4.416 OVL | 1.089 |
 
-| Corner | Walk, 5 uA to 1 mA (ns) | Residual, own table (ns) | Residual, tt table (ns) | No single STOP edge | Width does not rise |
-|---|---|---|---|---|---|
-| tt | 1.134 | 0.361 | 0.361 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
-| ss_cold | 1.325 | 0.284 | 0.345 | none | 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
-| ss_hot | 1.292 | 0.385 | 0.524 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
-| ff_cold | 1.071 | 0.492 | 0.513 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
-| ff_hot | 1.259 | 0.540 | 0.592 | none | 70 uA, 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA |
+| Corner | Walk, 5 uA to 5 mA (ns) | Residual, own table (ns) | Residual, tt table (ns) | No single STOP edge | Width does not rise | OVL from |
+|---|---|---|---|---|---|---|
+| tt | 1.195 | 0.273 | 0.273 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
+| ss_cold | 1.403 | 0.228 | 0.459 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 150 uA |
+| ss_hot | 1.368 | 0.347 | 0.453 | none | 150 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
+| ff_cold | 1.118 | 0.240 | 0.223 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
+| ff_hot | 1.318 | 0.281 | 0.359 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 70 uA |
 
-The shortest STOP of the sweep was 0.331 ns wide, for 3 uA at ff_hot.
+The shortest STOP of the sweep was 2.304 ns wide, for 3 uA at ff_hot.
 
-The width does not rise with amplitude at tt (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_cold (150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_hot (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_cold (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_hot (70 uA, 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), so the table is ambiguous there. Those amplitudes are left out of the tables that the residuals use, and their widths are read as those of narrower returns.
+Among the returns of one flag value the width does not rise with amplitude at tt (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_cold (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_hot (150 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_cold (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_hot (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), so the table is ambiguous there. Those amplitudes are left out of the tables that the residuals use, and their widths are read as those of narrower returns.
 <!-- end of walk tables -->
 
 ## Mask latch metastability

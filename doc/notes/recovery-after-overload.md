@@ -39,3 +39,5 @@ The bound of attempt 6 is soft. The clamp works near weak inversion, where its c
 The ideal rows replace the clamp with a current that is zero below a fixed level and rises by 1 mA per volt above it, the level set from each corner's rest level in the unchanged run. They show what a bound can give. The 70 uA pair and the 3.5 uA return then meet 0.3 ns at both corners, but a bound from above alone leaves the undershoot after the 1 mA return unbalanced, and the offset turns positive (57 mV at tt). A bound on both sides gave +14.5 mV at ff_hot. A bound on the RGC output therefore serves only if it acts both ways, is sharp to within about 40 mV, and draws no current at rest. That takes an amplifier referenced to the rest level rather than a single device, whose own noise and offset would need the ac and pulse testbenches with mismatch. The design keeps attempt 5, and the cells are unchanged.
 
 The remaining offset would need a baseline restorer that acts within about 1 mV at gain 1's input, because gain 1 and gain 2 multiply it by about 17 at the shaper input. A one-sided device across an input resistor turns on only at its threshold voltage, and one biased near threshold carries a standing current that gain 2's summing node would add to the threshold offset. Such a restorer is not part of the present design.
+
+The overload flag later added a sense device (Xovl, w=6) on clg, which carries a copy of the clamp's trigger current to amprel_stop. Its gate adds about a fifth to the capacitance of clg, so the clamp's mirror lets go more slowly after a large return and the RGC output dips a little longer below its rest. On the extracted core the shaper input 30 ns after the start of a 1 mA return came within 5.8 mV (tt), 1.7 mV (ss_cold), 14.5 mV (ss_hot) and 13.3 mV (ff_cold) of its rest, and 29.3 mV at ff_hot, and the 3.5 uA return 40 ns after 300 uA came at most 0.28 ns late. The 70 uA pair, which never turns the clamp on, came 0.42 to 0.87 ns late (recovery testbench). That change was made for the flag, not for the recovery, and it is not counted as a design for either row.
