@@ -182,7 +182,7 @@ The recovery work at commit 4b633b4 was run again on a clean clone and read as a
    * - R29
      - moderate
      - A 3.5 uA return 40 ns after a 300 uA return came 0.45 ns late at ff_hot and 0.50 ns late at ff_cold, and its STOP was 0.76 ns wide at ff_hot against 1.79 ns alone. The shaper input is not yet back at its rest, so a return near the threshold has further to climb to the trip point. This is the case of recovery_settle at its most sensitive amplitude.
-     - The baseline is restored after an overload, for example by a bound on the output swing of the RGC and gain 1, so that Cc1 and Cc2 take no more charge than a linear return gives them. The floor of R28 covers the width. A bound on the RGC output referenced to a replica of its rest level was tried on the extracted core and failed (doc/notes/recovery-after-overload.md), so the case stays open.
+     - The baseline is restored after an overload, for example by a bound on the output swing of the RGC and gain 1, so that Cc1 and Cc2 take no more charge than a linear return gives them. The floor of R28 covers the width. A bound on the RGC output referenced to a replica of its rest level was tried on the extracted core and failed (doc/notes/recovery-after-overload.md). The sense device of the overload flag, added since on the clamp's mirror node, slows the clamp's release, and the 3.5 uA return now comes at most 0.28 ns late at every corner. The 1 mA offset (recovery_settle) is still open at ff_hot.
      - The recovery testbench places a 3.5 uA return 40 ns after a 300 uA return, with project rows on its STOP edges, its STOP width and its added delay.
    * - R30
      - moderate
