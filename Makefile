@@ -93,6 +93,16 @@ near-threshold: layout
 	mkdir -p doc/data
 	$(PYTHON) -m bench.walk_sweep samples $(NEAR_RUNS) $(NEAR_AMPLITUDES) $(NEAR_SAMPLES) doc/data/near_threshold.csv
 
+# minimum STOP width of amprel_stop alone at every corner, never run by CI
+FLOOR_RUNS := build/floor
+
+.PHONY: stop-floor
+
+stop-floor:
+	signoff sim corners/floor.toml floor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j $(SWEEP_JOBS) --out $(FLOOR_RUNS)
+	mkdir -p doc/data
+	$(PYTHON) -m bench.stop_floor $(FLOOR_RUNS) doc/data/stop_floor.csv
+
 # sequencer logic in Icarus: the reset test, and the testbench around the chain model
 # UNIT_DELAY reaches only the kit's flip-flop primitives, which the RTL does not instantiate.
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

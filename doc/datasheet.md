@@ -28,7 +28,7 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | EN_RANGE | input | 1.8 V CMOS | high for a ranging window, asynchronous to CLK |
 | WAKE_LOAD | input | 1.8 V CMOS | asynchronous write strobe of the wake count |
 | WAKE_CYCLES[7:0] | input | 1.8 V CMOS | wake count N, 0 taken as 256 |
-| STOP | output | 1.8 V CMOS | one rising edge for each detected return, high for 1.3 ns or more |
+| STOP | output | 1.8 V CMOS | one rising edge for each detected return, high for 1.35 ns or more |
 | READY | output | 1.8 V CMOS | high while the STOP mask is open |
 | OVL | output | 1.8 V CMOS | overload flag, high from a return that turns the input clamp on until after the fall of its STOP |
 
@@ -55,7 +55,7 @@ The count must cover the chain's start-up. After LDO_EN the shaper input crosses
 
 A return is integrated by the input node and amplified to the shaper input. The shaper trips when the return exceeds the threshold, which lies between the 1.5 uA that must be rejected and the 5 uA that must be taken at every corner and mismatch sample. STOP rises 1.0 to 3.9 ns after the half height of the return, earlier for larger returns (`make walk-sweep`).
 
-A return that only grazes the trip point gives a short excursion of the shaper, so amprel_stop holds STOP for a minimum time from its rise. A latch set by the delayed copy of the shaper output stays set until that copy has ended and an RC timer of one poly segment and a MOS capacitor has run out, 1.3 to 1.5 ns after the rise. A wider STOP is left as the shaper makes it, so the width still rises with amplitude above the floor. The mask latch sees the held copy in place of the shaper, so it still changes only while STOP is low. Returns of 2.5 to 4 uA gave STOP pulses of 1.7 ns or more at every corner, alone and 40 ns after a 300 uA return (recovery testbench), and every return from 3 uA to 5 mA gave exactly one edge at every corner (`make walk-sweep`), as did 10 mA (recovery testbench).
+A return that only grazes the trip point gives a short excursion of the shaper, so amprel_stop holds STOP for a minimum time from its rise. A latch set by the delayed copy of the shaper output stays set until that copy has ended and an RC timer of one poly segment and a MOS capacitor has run out. Driven by pulses of the shaper input from 0.05 to 3.2 ns, amprel_stop gave STOP pulses of 1.36 to 1.48 ns for every pulse up to 0.6 ns and wider ones above, rising with the input's width at every corner (`make stop-floor`, doc/data/stop_floor.csv, amprel_stop and the shaper units alone on the schematic with 7 fF of wiring on the shaper output). A wider STOP is left as the shaper makes it, so the width still rises with amplitude above the floor. The mask latch sees the held copy in place of the shaper, so it still changes only while STOP is low. Returns of 2.5 to 4 uA gave STOP pulses of 1.7 ns or more at every corner, alone and 40 ns after a 300 uA return (recovery testbench), and every return from 3 uA to 5 mA gave exactly one edge at every corner (`make walk-sweep`), as did 10 mA (recovery testbench).
 
 Returns near the threshold were also run with 10 fixed-seed mismatch samples at each corner on the extracted core (walk testbench, `make near-threshold`, doc/data/near_threshold.csv). The table gives the samples that gave one STOP edge. No sample gave two, and every STOP was 2.25 ns wide or more, above the floor of the minimum-width latch.
 
