@@ -295,7 +295,8 @@ set columns {
     {drn nfet_01v8 1.5  0.15 STOP    stop_b  VSS}     {drp pfet_01v8     3    0.15 STOP    stop_b  VDD}
     {}                                                {rd  pfet_01v8_lvt 1    0.35 OVLI    OVLI    VDD}
     {}                                                {rm  pfet_01v8_lvt 2    0.35 ovl_set OVLI    VDD}
-    {rr  nfet_01v8 0.42 8    ovl_set VDD     VSS}     {}
+    {rr  nfet_01v8 0.42 8    ovl_set VDD     rs}      {}
+    {re  nfet_01v8 1    0.15 rs      LDO_EN  VSS}     {}
     {ln1 nfet_01v8 1    0.15 ovl_b   ovl_set VSS}     {lp1 pfet_01v8     2    0.15 VDD     ovl_set lp1}
     {ln2 nfet_01v8 1    0.15 ovl_b   OVL     ln2}     {}
     {}                                                {lp2 pfet_01v8     2    0.15 ovl_b   OVL     lp1}

@@ -164,7 +164,7 @@ In the five-corner run the model's input noise, 1 MHz to 1 GHz over midband, cam
 
 The model's shaper output is one slewed node, so it cannot follow sh_out on small and large returns alike. Its misfit is 0.020 to 0.043 of the swing rms over the corners, most of it on the edges of the large returns, and the stop delay fit takes it up, within 0.056 to 0.073 ns rms of the transistors' STOP edges. The STOP width floor is measured at the least return that gave STOP in the core search, which lies within 3.5 % of the threshold, so t_floor is the width of a STOP that only just fired. The supply current is a constant while LDO_EN is high. The model has no transient noise, and its inner nodes take VSS as 0 V.
 
-The overload flag is set by the current into IN, not by the input clamp, so its onset i_ovl is one figure for every corner. The walk sweep of the extracted core set OVL from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot, and the model testbench does not measure the onset at any corner, so a card from it keeps the tt default. The transistors' hold after STOP grows with the return, from 4.92 ns at 100 uA to 5.72 ns at 5 mA at tt in the walk sweep, while the model holds for t_ovl_hold at every amplitude, as measured on the 300 uA return. The model clears OVL while LDO_EN is low, where the transistors' flag may keep its level.
+The overload flag is set by the current into IN, not by the input clamp, so its onset i_ovl is one figure for every corner. The walk sweep of the extracted core set OVL from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot, and the model testbench does not measure the onset at any corner, so a card from it keeps the tt default. The transistors' hold after STOP grows with the return, from 4.92 ns at 100 uA to 5.72 ns at 5 mA at tt in the walk sweep, while the model holds for t_ovl_hold at every amplitude, as measured on the 300 uA return. The model clears OVL while LDO_EN is low, where the transistors' flag goes high in power-down and clears once the chain has settled in the next window, before READY.
 
 ## Planted fault
 
