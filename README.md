@@ -40,36 +40,36 @@ amprel_afe, the path from IN to STOP, is drawn by layout/amprel_afe.tcl from the
 
 ![amprel_afe layout](doc/amprel_afe_layout.png)
 
-The core measures 263.4 um by 44.0 um (11,589 um2), and signoff extracts 739 fF of wiring capacitance from it. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
+The core measures 293.9 um by 44.0 um (12,932 um2), and signoff extracts 886 fF of wiring capacitance from it. amprel_stop's minimum-width timer and the overload flag's receiver and latch grew the back region by 30 um, and the flag's sense line runs on met4 over the VSS rail from the clamp's mirror to amprel_stop. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
 
 ## Results
 
-The figures below come from the CI run on a clean clone at commit e627e93, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
+The figures below come from the CI run on a clean clone at commit 32fecfe, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Transimpedance at 150 MHz, IN to shaper input | 94 dBohm or more | 103.5 dBohm | 101.1 dBohm (ff_hot) |
-| Input noise, 1 MHz to 1 GHz, over midband | 180 nA rms or less | 110.6 nA | 126.6 nA (ss_hot) |
+| Transimpedance at 150 MHz, IN to shaper input | 94 dBohm or more | 103.4 dBohm | 101.1 dBohm (ff_hot) |
+| Input noise, 1 MHz to 1 GHz, over midband | 180 nA rms or less | 110.4 nA | 126.5 nA (ss_hot) |
 | STOP edges for 5 uA, 300 uA and 1.5 uA | 1, 1 and 0 | 1, 1, 0 | the same at every corner and in all 100 mismatch samples |
-| Walk, 5 uA against 300 uA | 2.0 ns or less (1.2 ns stretch) | 1.09 ns | 1.29 ns (ss_cold), stretch missed at ss_cold, ss_hot and ff_hot |
+| Walk, 5 uA against 300 uA | 2.0 ns or less (1.2 ns stretch) | 1.09 ns | 1.29 ns (ss_cold), stretch missed at ss_cold and ss_hot |
 | Whole circuit, STOP edges for a 5 uA return 50 ns after READY | exactly 1 | 1 | 1 at every corner |
 | Whole circuit, STOP edges before that return | 0 | 0 | 0 |
 | Whole circuit, STOP edges while READY is low, a 300 uA return 1.2 ns before the fall of EN_RANGE included | 0 | 0 | 0 |
-| Self-biased stages settled after LDO_EN | 1600 ns or less | 755 ns | 788 ns (ff_cold) |
+| Self-biased stages settled after LDO_EN | 1600 ns or less | 688 ns | 720 ns (ff_hot) |
 | Active supply current | 1.2 mA or less at tt | 0.470 mA | |
-| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.432 uA (ff_hot) |
+| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.412 uA (ff_hot) |
 | LDO loop phase margin (schematic) | 45 deg or more | 78.7 deg | 71.3 deg (ss_cold) |
 | Booster loop phase margin (schematic) | 45 deg or more | 104 deg | 98.9 deg (ff_cold) |
 | Gain stage loop phase margin (schematic) | 45 deg or more | 90.3 deg | 90.3 deg (tt) |
 | False STOP edges with 20 mV of 125 MHz ripple on VDD (stretch) | 0 | 0 | 0 at every corner |
-| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.003 ns | 0.020 ns (ss_hot) |
+| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.034 ns | 0.034 ns (tt) |
 | Sequencer testbench failures (283 cases) | 0 | 0 | |
 | Sequencer outputs unknown after reset | 0 | 0 | |
 | Flow setup slack, slow and fast corners, 5% derate | 0 ns or more | 2.463 ns | |
 | Flow hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.208 ns | |
 | Flow routing violations | 0 | 0 | |
 
-The drawn core's own configuration, signoff/amprel_afe.toml, found no DRC error in KLayout's deck or Magic's full rules and an LVS match, and its ac testbench gave a transimpedance at 150 MHz of 101.1 to 103.5 dBohm over the five corners. signoff leaves that row open, because the bias and the LDO in the same testbench have no layout, and signoff/pending says so. That configuration ended SIGNOFF OPEN with this one item.
+The drawn core's own configuration, signoff/amprel_afe.toml, found no DRC error in KLayout's deck or Magic's full rules and an LVS match, and its ac testbench gave a transimpedance at 150 MHz of 101.1 to 103.4 dBohm over the five corners. signoff leaves that row open, because the bias and the LDO in the same testbench have no layout, and signoff/pending says so. That configuration ended SIGNOFF OPEN with this one item.
 
 The project's own rows on the recovery testbench, in the same run:
 
@@ -78,56 +78,61 @@ The project's own rows on the recovery testbench, in the same run:
 | STOP edges, 5 uA return 30 ns after a 300 uA return | exactly 1 | 1 |
 | STOP edges, 5 uA return 30 ns after a 1 mA return | exactly 1 | 1 |
 | STOP edges for a 1 mA and for a 5 mA return | exactly 1 | 1 |
-| Added delay of the 5 uA return, 30 ns after 300 uA | 0.3 ns or less | 0.09 to 0.27 ns |
-| Added delay of the 5 uA return, 30 ns after 1 mA | 0.3 ns or less | -0.05 to 0.13 ns |
+| Added delay of the 5 uA return, 30 ns after 300 uA | 0.3 ns or less | 0.06 to 0.15 ns |
+| Added delay of the 5 uA return, 30 ns after 1 mA | 0.3 ns or less | -0.12 to 0.11 ns |
 | STOP edges, 5 uA return 30 ns after a 70 uA return | exactly 1 | 1 |
-| Added delay of the 5 uA return, 30 ns after 70 uA | 0.3 ns or less | 0.41 to 0.73 ns, missed at every corner |
-| Shortest STOP pulse, 30 ns pairs and 5 mA | 1 ns or more | 1.40 to 1.68 ns |
+| Added delay of the 5 uA return, 30 ns after 70 uA | 0.3 ns or less | 0.42 to 0.87 ns, missed at every corner |
+| Shortest STOP pulse, 30 ns pairs and 5 mA | 1 ns or more | 2.33 to 2.74 ns |
 | Highest voltage of IN, returns up to 5 mA | 1.95 V or less | 1.12 to 1.39 V |
-| Shaper input from its rest, 30 ns after a 1 mA return | 20 mV or less | 10.8 to 42.5 mV, missed at all but ss_hot |
+| Shaper input from its rest, 30 ns after a 1 mA return | 20 mV or less | 1.7 to 29.2 mV, missed at ff_hot |
+| Shortest STOP pulse, returns of 2.5 to 4 uA alone | 1 ns or more | 2.30 to 2.72 ns |
+| Shortest STOP pulse, 3.5 and 2.5 uA returns 40 ns after 300 uA | 1 ns or more | 2.33 to 2.75 ns |
+| STOP edges, 3.5 uA return 40 ns after a 300 uA return | exactly 1 | 1 |
+| Added delay of that 3.5 uA return | 0.3 ns or less | -0.05 to 0.29 ns |
 | Stretch: STOP edges of the 5 uA return 20 ns after 300 uA and 1 mA | exactly 1 | 1 |
-| Stretch: added delay of those returns | 0.3 ns or less | 0.03 to 0.57 ns, missed at ss_cold, ss_hot and ff_cold |
-| Stretch: shortest STOP of those pairs | 1 ns or more | 1.27 to 2.54 ns |
+| Stretch: added delay of those returns | 0.3 ns or less | 0.00 to 0.58 ns, missed at ss_cold |
+| Stretch: shortest STOP of those pairs | 1 ns or more | 2.63 to 2.89 ns |
 | Stretch: STOP edges and highest IN for a 10 mA return | 1, 1.95 V or less | 1, 1.43 to 1.86 V |
 
 The other project rows held at every corner:
 
 | Row | Limit | Range over the five corners |
 |---|---|---|
-| Shortest STOP pulse, pulse testbench | 1 ns or more | 2.34 to 2.66 ns |
-| Shortest STOP pulse, wake testbench | 1 ns or more | 2.40 to 2.69 ns |
+| Shortest STOP pulse, pulse testbench | 1 ns or more | 2.80 to 3.01 ns |
+| Shortest STOP pulse, wake testbench | 1 ns or more | 2.61 to 3.06 ns |
 | STOP pulses shorter than 1 ns, mask testbench | 0 | 0 |
 | STOP after the mask closed, mask testbench | 0 | 0 |
 | STOP or MASK high after a reset from both forced high, mask testbench | 0 | 0 |
-| Fall of EN_RANGE to STOP low | 40 ns or less | 4.4 to 6.4 ns |
-| Fall of EN_RANGE to READY low | 40 ns or less | 6.5 to 9.9 ns |
-| READY low after STOP low | 0 ns or more | 1.7 to 3.5 ns |
+| Fall of EN_RANGE to STOP low | 40 ns or less | 4.3 to 6.4 ns |
+| Fall of EN_RANGE to READY low | 40 ns or less | 6.2 to 9.6 ns |
+| READY low after STOP low | 0 ns or more | 1.8 to 3.2 ns |
 | READY after the last written count of 200 | 200 to 203 cycles | 201.7 to 202.0 cycles |
-| First return after READY | 45 to 55 ns | 50.1 to 52.4 ns |
-| Model threshold as a return amplitude | 1.5 to 5 uA | 3.15 to 3.89 uA |
+| First return after READY | 45 to 55 ns | 49.9 to 52.3 ns |
+| Model threshold as a return amplitude | 1.5 to 5 uA | 2.53 to 2.82 uA |
+| Model threshold against the extracted core's, both found by a search | 10% or less | -1.9 to +1.5% |
 | Cells between the CLK pin and its clock gate (R11) | 0 | 0 |
 
-The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 323 MHz, an input impedance of 431 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.71 ns at 5 uA and 1.62 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.32 uA at tt and at 2.07 to 3.01 uA over every corner and mismatch sample. The plan's bandwidth floor of 250 MHz is missed at ff_hot (244 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
+The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 323 MHz, an input impedance of 431 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.56 ns at 5 uA and 1.46 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.34 uA at tt and at 2.10 to 3.07 uA over every corner and mismatch sample, and the model testbench's search of the extracted core put it at 2.51 uA at tt and 2.51 to 2.88 uA over the corners. The plan's bandwidth floor of 250 MHz is missed at ff_hot (243 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
 
 ## CPU time
 
-The CI run at commit e627e93 took 140 CPU minutes of user time and 31.0 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. An earlier run of nearly the same tree at commit 82b4743 took 132 CPU minutes, most of the difference being the wake runs. A CI machine of 2 cores needs about 75 minutes. The times below are the wall time of each run at e627e93, on one thread each, taken from the times of its files.
+The CI run at commit 32fecfe took 108 CPU minutes of user time and 25.1 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. The run at commit 685fe40, one change earlier, took 114 CPU minutes and 26.6 minutes, and the release's run at e627e93 took 140 CPU minutes, most of the difference being the wake runs (12.5 minutes each here against 18.6 there). A CI machine of 2 cores needs about 60 minutes. The times below are the wall time of each run at 32fecfe, on one thread each, taken from the times of its files.
 
 | Run | Runs | Time a run | Total |
 |---|---|---|---|
-| wake testbench | 5 | 18.6 min | 92.8 min |
-| pulse testbench | 105 | 13 s | 22.9 min |
-| recovery testbench | 5 | 71 s | 5.9 min |
-| model testbench | 5 | 49 s | 4.1 min |
-| mask testbench | 5 | 49 s | 4.1 min |
+| wake testbench | 5 | 12.5 min | 66.1 min |
+| pulse testbench | 105 | 8 s | 14.3 min |
+| model testbench | 5 | 84 s | 6.8 min |
+| recovery testbench | 5 | 68 s | 5.6 min |
+| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 4.8 min |
+| mask testbench | 5 | 30 s | 2.5 min |
 | `make flow` (once, before signoff) | 1 | about 2.5 min | 2.5 min |
-| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 2.4 min |
-| ripple testbench | 5 | 16 s | 1.3 min |
-| sequencer testbench | 1 | 45 s | 0.7 min |
-| loops testbench | 5 | 8 s | 0.6 min |
-| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 40 s | 0.7 min |
-| ac testbench | 5 | 3 s | 0.3 min |
-| flow testbench (timing of the routed run) and reset test | 2 | 4 s | 0.1 min |
+| ripple testbench | 5 | 14 s | 1.2 min |
+| sequencer testbench | 1 | 30 s | 0.5 min |
+| loops testbench | 5 | 6 s | 0.5 min |
+| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 24 s | 0.4 min |
+| ac testbench | 5 | 2 s | 0.2 min |
+| flow testbench (timing of the routed run) and reset test | 2 | 2 s | 0.1 min |
 
 The wake testbench is listed first, so its five runs start first, and they set the wall time. It simulates about 2.1 us of the whole circuit with the routed sequencer, whose 1,638 transistors are most of the deck.
 
@@ -170,7 +175,7 @@ Each fault is a patch in tests/cases that signoff applies to a copy of the proje
 | model/ | the Verilog-A model of the receive chain for OpenVAF |
 | flow/ | the OpenROAD flow settings, constraints and script of the sequencer |
 | synth/ | the writer of the sequencer's SPICE netlist from the routed netlist (built into build/flow, never committed) |
-| bench/ | ngspice testbenches ac, pulse, recovery, wake, mask, loops, ripple, walk and metastability, with the detector, TDC and driver fixtures, the model testbench and its sweep, the walk sweep and the sequencer testbench |
+| bench/ | ngspice testbenches ac, pulse, recovery, wake, mask, loops, ripple, walk, floor, metastability and the noise trains, with the detector, TDC, flag and driver fixtures, the model testbench and its sweep, the walk and near-threshold sweeps, the noise estimates, the sequencer testbench, and the shared reader and writer of their records (bench/records.py) |
 | meas/ | the measurements that turn each testbench's waveforms into figures |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | corners/ | the configurations of the crossed corners, the walk sweep and the metastability sweep |

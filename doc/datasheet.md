@@ -37,7 +37,7 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | Parameter | Rating | Basis |
 |---|---|---|
 | Voltage on IN | 1.95 V | gate oxide of the booster, a 1.8 V low-threshold nfet whose gate is IN |
-| Return current into IN | 10 mA, 2.5 ns at half height | one STOP edge and IN at 1.86 V or less at every corner (recovery testbench, extracted core) |
+| Return current into IN | 10 mA, 2.5 ns at half height | one STOP edge and IN at 1.86 V or less at every corner (recovery testbench, extracted core, CI run) |
 | VDD | 1.71 to 1.89 V | range of the specification, every figure of this datasheet |
 | Temperature | -20 to 85 C | range of the specification |
 
@@ -49,7 +49,7 @@ Larger or longer returns were not simulated, and the current density in the clam
 
 EN_RANGE rising opens the sequencer's clock gate. LDO_EN rises on the second CLK edge after it and powers up the LDO, the bias and the chain. The sequencer counts N edges and raises STOP_EN on edge N + 2. The mask latch takes STOP_EN once the shaper is idle, STOP is then live, and READY rises with the mask. With the default count of 200, READY comes about 202 cycles after EN_RANGE.
 
-The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 788 ns over the five corners (wake testbench, ff_cold), so at 125 MHz the count must be 100 or more.
+The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 720 ns over the five corners (wake testbench, ff_hot, CI run at 32fecfe), and 788 ns in earlier runs of the same chain, so at 125 MHz the count must be 100 or more.
 
 ### Detection
 
@@ -69,7 +69,7 @@ Returns near the threshold were also run with 10 fixed-seed mismatch samples at 
 
 ### Large returns
 
-A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.27 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.57 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one STOP of 1.4 ns or more but comes up to 0.73 ns late.
+A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.15 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.58 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one whole STOP but comes up to 0.87 ns late.
 
 A copy of the clamp's trigger current runs along the core to amprel_stop, where it sets the overload flag OVL. OVL is held while STOP is high and falls once STOP has ended and the minimum-width timer has recharged, 3.6 to 8.6 ns after the fall of STOP (`make walk-sweep`, extracted core), later for larger returns because the trigger current decays slowly after them. A TDC that captures OVL at the fall of STOP therefore reads it with hold time to spare, and OVL is low again well before the STOP of a return 20 ns later ends. The flag marks the returns whose STOP width no longer rises with amplitude (section Walk correction). It is set from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot (`make walk-sweep`). OVL is valid while READY is high. In power-down the flag's reference sink is cut, because the mirror's leakage through it would draw about 1 uA at ff_hot, so OVL goes high. It clears once the chain has settled in the next window, before READY.
 
@@ -100,28 +100,20 @@ WAKE_CYCLES is written by a strobe on WAKE_LOAD while EN_RANGE is low. The strob
 
 ## Electrical characteristics
 
-Every figure below comes from the sign-off testbenches at the five corners of the specification:
-
-| Corner | STOP delay, 5 uA, extracted core (ns) | STOP delay, 5 uA, model (ns) | Difference (ns) |
-|---|---|---|---|
-| tt | 2.702 | 2.699 | 0.003 |
-| ss_cold | 3.299 | 3.303 | 0.003 |
-| ss_hot | 3.175 | 3.195 | 0.020 |
-| ff_cold | 2.255 | 2.270 | 0.016 |
-| ff_hot | 2.503 | 2.499 | 0.005 |
+Every figure below comes from the sign-off testbenches at the five corners of the specification.
 
 amprel_afe, the path from the bump node to STOP, is the netlist extracted from its drawn layout. The bias, the LDO and the routed sequencer are their SPICE netlists, and the loop phase margins are taken on the schematics of the blocks with the extracted wiring of the core as estimates. The input returns are trapezoids with 0.5 ns edges and 2.5 ns at half height, through a 0.4 pF detector and the bump.
 
-The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit e627e93. Typical is tt, and each extreme names its corner.
+The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 32fecfe. Typical is tt, and each extreme names its corner.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| Transimpedance at 150 MHz | 101.1 (ff_hot) | 103.5 | 103.5 (tt) | dBohm |
+| Transimpedance at 150 MHz | 101.1 (ff_hot) | 103.4 | 103.4 (tt) | dBohm |
 | Transimpedance at 30 MHz | 99.3 (ss_cold) | 101.4 | 102.6 (ff_cold) | dBohm |
-| Low cut-off, -3 dB | 2.83 (ff_hot) | 3.36 | 3.54 (ss_cold) | MHz |
-| Bandwidth, -3 dB | 244 (ff_hot) | 323 | 323 (tt) | MHz |
-| Input impedance at 150 MHz | 332 (ff_cold) | 431 | 602 (ss_hot) | ohm |
-| Input noise, 1 MHz to 1 GHz | 91.1 (ff_cold) | 110.6 | 126.6 (ss_hot) | nA rms |
+| Low cut-off, -3 dB | 2.83 (ff_hot) | 3.36 | 3.55 (ss_cold) | MHz |
+| Bandwidth, -3 dB | 243 (ff_hot) | 323 | 323 (tt) | MHz |
+| Input impedance at 150 MHz | 332 (ff_cold) | 431 | 601 (ss_hot) | ohm |
+| Input noise, 1 MHz to 1 GHz | 91.0 (ff_cold) | 110.4 | 126.5 (ss_hot) | nA rms |
 | STOP edges, 1.5 uA return | 0 | 0 | 0 |  |
 | STOP edges, 5 uA return | 1 | 1 | 1 |  |
 | STOP edges, 300 uA return | 1 | 1 | 1 |  |
@@ -133,7 +125,7 @@ The tables of electrical characteristics, recovery, timing, supply currents and 
 
 The pulse testbench also ran 20 mismatch samples at each corner. All 100 gave no STOP edge for 1.5 uA and exactly one for 5 uA and 300 uA.
 
-The threshold referred to the input lies between 2.6 uA, which gave no STOP, and 2.7 uA, which gave one 3.70 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.32 uA at tt and at 2.07 to 3.01 uA over every corner and mismatch sample. The model puts it at 3.15 to 3.89 uA over the corners, because it leaves out the kick that the switching shaper returns to its input (doc/model.md).
+The threshold referred to the input lies between 2.4 uA, which gave no STOP, and 2.5 uA, which gave one 4.06 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The model testbench's search of the extracted core puts it at 2.51 uA at tt and at 2.51 to 2.88 uA over the corners. The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.34 uA at tt and at 2.10 to 3.07 uA over every corner and mismatch sample. The model's own threshold lies within 1.9 % of the core's at every corner (section Model).
 
 ## Recovery after large returns
 
@@ -144,21 +136,25 @@ The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA r
 |---|---|---|---|---|
 | STOP edges, 5 uA return 30 ns after 300 uA | 1 | 1 | 1 |  |
 | STOP edges, 5 uA return 30 ns after 1 mA | 1 | 1 | 1 |  |
-| Added delay, 5 uA return 30 ns after 300 uA | 0.09 (ss_hot) | 0.13 | 0.27 (ff_cold) | ns |
-| Added delay, 5 uA return 30 ns after 1 mA | -0.05 (ss_cold) | 0.00 | 0.13 (ff_hot) | ns |
+| Added delay, 5 uA return 30 ns after 300 uA | 0.06 (ss_hot) | 0.09 | 0.15 (ff_hot) | ns |
+| Added delay, 5 uA return 30 ns after 1 mA | -0.12 (ss_cold) | -0.05 | 0.11 (ff_hot) | ns |
 | STOP edges, 5 uA return 30 ns after 70 uA | 1 | 1 | 1 |  |
-| Added delay, 5 uA return 30 ns after 70 uA | 0.41 (ss_cold) | 0.47 | 0.73 (ff_cold) | ns |
-| Added delay, 5 uA return 20 ns after 300 uA | 0.14 (ff_hot) | 0.22 | 0.57 (ss_cold) | ns |
-| Added delay, 5 uA return 20 ns after 1 mA | 0.03 (ff_cold) | 0.11 | 0.46 (ss_cold) | ns |
-| STOP pulse width, shortest, 30 ns pairs and 5 mA | 1.40 (ff_cold) | 1.68 | 1.68 (tt) | ns |
-| Shaper input from rest, 30 ns after 1 mA | 10.8 (ss_hot) | 20.3 | 42.5 (ff_hot) | mV |
+| Added delay, 5 uA return 30 ns after 70 uA | 0.42 (ss_cold) | 0.49 | 0.87 (ff_hot) | ns |
+| Added delay, 5 uA return 20 ns after 300 uA | 0.08 (ff_hot) | 0.20 | 0.58 (ss_cold) | ns |
+| Added delay, 5 uA return 20 ns after 1 mA | -0.00 (ff_cold) | 0.08 | 0.43 (ss_cold) | ns |
+| STOP pulse width, shortest, 30 ns pairs and 5 mA | 2.33 (ff_hot) | 2.47 | 2.74 (ss_cold) | ns |
+| Shaper input from rest, 30 ns after 1 mA | 1.7 (ss_cold) | 5.8 | 29.2 (ff_hot) | mV |
 | STOP edges, 5 mA return | 1 | 1 | 1 |  |
 | Highest IN, 5 mA return | 1.12 (ff_cold) | 1.29 | 1.39 (ss_hot) | V |
 | STOP edges, 10 mA return | 1 | 1 | 1 |  |
 | Highest IN, 10 mA return | 1.43 (ff_cold) | 1.69 | 1.86 (ss_hot) | V |
+| STOP pulse width, shortest, 2.5 to 4 uA alone | 2.30 (ff_hot) | 2.45 | 2.72 (ss_cold) | ns |
+| STOP pulse width, shortest, 2.5 and 3.5 uA 40 ns after 300 uA | 2.33 (ff_hot) | 2.48 | 2.75 (ss_cold) | ns |
+| STOP edges, 3.5 uA return 40 ns after 300 uA | 1 | 1 | 1 |  |
+| Added delay, 3.5 uA return 40 ns after 300 uA | -0.05 (ss_cold) | 0.19 | 0.29 (ff_hot) | ns |
 <!-- end of recovery table -->
 
-The 20 ns pairs and the 10 mA return are stretch targets of the project. The shaper input is not yet within the project's 20 mV of its rest 30 ns after a 1 mA return at every corner (signoff/pending, doc/notes/recovery-after-overload.md). The offset left there moves the 5 uA return's STOP by at most 0.13 ns. The 70 uA pair misses the project's 0.3 ns at every corner (signoff/pending).
+The 20 ns pairs and the 10 mA return are stretch targets of the project. The shaper input is within the project's 20 mV of its rest 30 ns after a 1 mA return at every corner but ff_hot (signoff/pending, doc/notes/recovery-after-overload.md), and the offset left there moves the 5 uA return's STOP by at most 0.11 ns. The 70 uA pair misses the project's 0.3 ns at every corner (signoff/pending). Every return of 2.5 to 4 uA that gave a STOP, alone or 40 ns after 300 uA, gave one of 2.3 ns or more.
 
 ## Frequency response and noise
 
@@ -226,17 +222,17 @@ The wake testbench writes 37 and then 200, opens a window, sends a 5 uA return 5
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| STOP delay, 5 uA return | 2.26 (ff_cold) | 2.71 | 3.31 (ss_cold) | ns |
-| STOP delay, 300 uA return | 1.23 (ff_cold) | 1.62 | 2.03 (ss_cold) | ns |
-| Walk, 5 uA against 300 uA | 1.03 (ff_cold) | 1.09 | 1.28 (ss_cold) | ns |
-| STOP pulse width, shortest | 2.34 (ss_cold) | 2.58 | 2.65 (ff_hot) | ns |
-| Start-up, LDO_EN to settled chain | 693 (ss_cold) | 755 | 788 (ff_cold) | ns |
+| STOP delay, 5 uA return | 2.18 (ff_cold) | 2.56 | 3.10 (ss_cold) | ns |
+| STOP delay, 300 uA return | 1.16 (ff_cold) | 1.46 | 1.81 (ss_cold) | ns |
+| Walk, 5 uA against 300 uA | 1.02 (ff_cold) | 1.09 | 1.29 (ss_cold) | ns |
+| STOP pulse width, shortest | 2.80 (ff_hot) | 2.93 | 3.01 (ss_hot) | ns |
+| Start-up, LDO_EN to settled chain | 678 (ss_cold) | 688 | 720 (ff_hot) | ns |
 | READY after EN_RANGE, count of 200 | 201.7 (ff_cold) | 201.8 | 202.0 (ss_cold) | cycles |
-| EN_RANGE fall to STOP low | 4.4 (ff_hot) | 5.6 | 6.4 (ss_cold) | ns |
-| EN_RANGE fall to READY low | 6.5 (ff_hot) | 7.8 | 9.9 (ss_cold) | ns |
-| STOP low to READY low | 1.7 (ff_cold) | 2.2 | 3.5 (ss_cold) | ns |
+| EN_RANGE fall to STOP low | 4.3 (ff_hot) | 5.2 | 6.4 (ss_cold) | ns |
+| EN_RANGE fall to READY low | 6.2 (ff_hot) | 7.5 | 9.6 (ss_cold) | ns |
+| STOP low to READY low | 1.8 (ff_cold) | 2.3 | 3.2 (ss_cold) | ns |
 
-The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window times are resolved to about 0.5 ns. At ff_hot MASK, the READY delay line, STOP and READY all fell inside one solver step of 0.45 ns in a diagnostic run of the same deck, which explains the gap of 0.43 ns between STOP low and READY low there, against 2.0 to 3.2 ns at the other corners.
+The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window times are resolved to about 0.5 ns. An earlier run at ff_hot put MASK, the READY delay line, STOP and READY inside one solver step of 0.45 ns (doc/notes/wake-time-step-at-window-end.md), and READY then fell only 0.43 ns after STOP.
 
 ![STOP delay against return amplitude](datasheet_stop_delay.png)
 
@@ -315,8 +311,8 @@ Not swept: 300 uA returns, mismatch, the corners other than tt, ss_cold and ff_h
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.687 (ff_hot) | mA |
-| Supply current, power-down, CLK running | 0.093 (ss_cold) | 0.139 | 0.432 (ff_hot) | uA |
+| Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.688 (ff_hot) | mA |
+| Supply current, power-down, CLK running | 0.131 (ss_hot) | 0.176 | 0.412 (ff_hot) | uA |
 
 The active current is averaged over four CLK cycles after READY and before the first return, and the power-down current over ten CLK cycles with CLK running, once VLDO has fallen below 10 mV after a window. The specification bounds the active current at tt (1.2 mA) and the power-down current at ff_hot (2 uA). The power-down current includes the sequencer's clock gate input, the only gate that CLK reaches in power-down.
 
@@ -324,19 +320,29 @@ The active current is averaged over four CLK cycles after READY and before the f
 
 ![amprel_afe layout](amprel_afe_layout.png)
 
-amprel_afe measures 263.4 um by 44.0 um (11,589 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 739 fF of wiring capacitance. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
+amprel_afe measures 293.9 um by 44.0 um (12,932 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 886 fF of wiring capacitance. The overload flag's sense line runs on met4 over the VSS rail from the clamp's mirror in the input stage to amprel_stop, away from IN, the coupling capacitors and the summing nodes. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
 
 ## Model
 
-model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the ports of amprel_rx, described in doc/model.md. Its parameters are taken at each corner from block runs of the extracted core, and its STOP delay for a 5 uA return agrees with the transistors as follows (model testbench, CI run):
+model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the ports of amprel_rx, described in doc/model.md. It includes the kick of the switching shaper onto its input, the STOP width floor and the overload flag. Its parameters are taken at each corner from block runs of the extracted core, and its STOP delay for a 5 uA return and its threshold agree with the transistors as follows (model testbench, CI run):
 
 | Corner | STOP delay, 5 uA, extracted core (ns) | STOP delay, 5 uA, model (ns) | Difference (ns) |
 |---|---|---|---|
-| tt | 2.692 | 2.699 | 0.007 |
-| ss_cold | 3.287 | 3.289 | 0.002 |
-| ss_hot | 3.161 | 3.181 | 0.020 |
-| ff_cold | 2.247 | 2.234 | 0.013 |
-| ff_hot | 2.495 | 2.485 | 0.010 |
+| tt | 2.533 | 2.567 | 0.034 |
+| ss_cold | 3.082 | 3.110 | 0.027 |
+| ss_hot | 3.019 | 3.033 | 0.014 |
+| ff_cold | 2.157 | 2.191 | 0.034 |
+| ff_hot | 2.412 | 2.411 | 0.001 |
+
+| Corner | Threshold, extracted core (uA) | Threshold, model (uA) | Difference |
+|---|---|---|---|
+| tt | 2.507 | 2.525 | +0.7 % |
+| ss_cold | 2.778 | 2.820 | +1.5 % |
+| ss_hot | 2.685 | 2.718 | +1.2 % |
+| ff_cold | 2.507 | 2.525 | +0.7 % |
+| ff_hot | 2.875 | 2.820 | -1.9 % |
+
+Both thresholds are found by a search of returns of 2.5 ns at half height, so they lie on the search's grid of about 1.7 % for the core and 0.3 % for the model.
 
 ## Not covered
 
