@@ -51,7 +51,8 @@ Xcl IN clg VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps
 
 * overload sense
 * A copy of the trigger current, drawn from amprel_stop's receiver at the far end of
-* the core. It carries 10 to 25 uA while the clamp conducts and nothing at rest.
+* the core. It carries three times the trigger current while the clamp conducts and
+* nothing at rest.
 Xovl OVLI clg VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends

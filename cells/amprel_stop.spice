@@ -91,10 +91,9 @@ Xdrn STOP stop_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * the clamp's leakage at rest never does.
 Xrd OVLI OVLI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrm ovl_set OVLI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrr ovl_set VDD rs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The mirror's leakage, about 1 uA at ff_hot, ran through the sink in power-down. The
-* sink is cut there, so the latch input rises to VDD and draws nothing.
-Xre rs LDO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink is off in power-down, where the mirror's leakage (about 1 uA at ff_hot) would
+* run through it, so the latch input rises to VDD and draws nothing.
+Xrr ovl_set LDO_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * flag latch, set by the sense and held through STOP until the timer is back
 Xln1 ovl_b ovl_set VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -95,8 +95,8 @@ proc resistor {name l nx x y {flat 0}} {
 proc seg {y nx k} { expr {$y + ($k - ($nx - 1) / 2.0) * 0.83} }
 
 # flat array with both end segments tied to the ring as dummies; link k joins
-# segment k to k + 1, at the right end for odd k; returns the two ends and the
-# ring's half height
+# segment k to k + 1, at the right end for odd k; returns the two ends, the
+# ring's half height and the end contacts' offset from the centre
 proc segments {name l nx x y links} {
     lassign [resistor $name $l $nx $x $y 1] r_in r_out
     set half [expr {$nx * 0.415 + 0.41}]
@@ -109,7 +109,7 @@ proc segments {name l nx x y links} {
         set xe [expr {$k % 2 ? $x + $r_out - 0.25 : $x - $r_out}]
         rect m1 $xe [expr {[seg $y $nx $k] - 0.125}] [expr {$xe + 0.25}] [expr {[seg $y $nx [expr {$k + 1}]] + 0.125}]
     }
-    list [expr {$x - $r_out}] [expr {$x + $r_out}] $half
+    list [expr {$x - $r_out}] [expr {$x + $r_out}] $half [expr {($r_in + $r_out) / 2.0}]
 }
 
 # mim with its top plate brought down to a met3 island at y_island, by default
@@ -295,8 +295,7 @@ set columns {
     {drn nfet_01v8 1.5  0.15 STOP    stop_b  VSS}     {drp pfet_01v8     3    0.15 STOP    stop_b  VDD}
     {}                                                {rd  pfet_01v8_lvt 1    0.35 OVLI    OVLI    VDD}
     {}                                                {rm  pfet_01v8_lvt 2    0.35 ovl_set OVLI    VDD}
-    {rr  nfet_01v8 0.42 8    ovl_set VDD     rs}      {}
-    {re  nfet_01v8 1    0.15 rs      LDO_EN  VSS}     {}
+    {rr  nfet_01v8 0.42 8    ovl_set LDO_EN  VSS}     {}
     {ln1 nfet_01v8 1    0.15 ovl_b   ovl_set VSS}     {lp1 pfet_01v8     2    0.15 VDD     ovl_set lp1}
     {ln2 nfet_01v8 1    0.15 ovl_b   OVL     ln2}     {}
     {}                                                {lp2 pfet_01v8     2    0.15 ovl_b   OVL     lp1}
@@ -354,7 +353,7 @@ foreach {n p} $columns {
         set pn [net_at $p $k VDD]
         if {$nn ne "" && $pn ne "" && $nn ne $pn} { error "stop column [lindex $n 0]: $nn and $pn share a line" }
         foreach net [lsort -unique [list $nn $pn]] {
-            if {$net ni {"" VDD}} { lappend reach($net) [expr {$x + $dx}] }
+            if {$net ne ""} { lappend reach($net) [expr {$x + $dx}] }
         }
     }
     set x [expr {$x + $lc + 0.28}]
@@ -444,11 +443,6 @@ foreach {n p} $columns {x lc} $place {
         if {$stops eq ""} continue
         set net [expr {$nn ne "" ? $nn : $pn}]
 
-        # an nmos gate on VDD, in a column with no pmos, goes straight up to the well strap
-        if {$net eq "VDD"} {
-            rect m1 [expr {$xc - 0.07}] [tcl::mathfunc::min {*}$stops] [expr {$xc + 0.07}] [expr {$y_nt + 0.2}]
-            continue
-        }
         lappend stops $track($net)
         rect m1 [expr {$xc - 0.07}] [tcl::mathfunc::min {*}$stops] [expr {$xc + 0.07}] [tcl::mathfunc::max {*}$stops]
         via via1 $xc $track($net)
@@ -497,7 +491,7 @@ rect m1 [expr {$c2 - 1.15}] [expr {$d2 - 0.6}] [expr {$c2 - 0.85}] [expr {$ys2 -
 
 # clear filter resistor, dummies at both ends, ring to the stop ring
 set xa_f [expr {$c2 + 1.0 + ($filter_l + 5.46) / 2.0 + 0.125}]
-lassign [segments filter $filter_l $filter_nx $xa_f $ya_f [expr {$filter_n - 1}]] f_left f_right f_half
+lassign [segments filter $filter_l $filter_nx $xa_f $ya_f [expr {$filter_n - 1}]] f_left f_right f_half f_contact
 set f_ring [expr {$filter_l / 2.0 + 2.73}]
 rect m1 [expr {$xa_f - $f_ring}] [expr {$ya_f + $f_half - 0.22}] [expr {$xa_f + $f_ring}] [expr {$ys2 - 0.2}]
 rect mcon [expr {$xa_f - $f_ring + 0.3}] [expr {$ya_f + $f_half - 0.17}] [expr {$xa_f + $f_ring - 0.3}] [expr {$ya_f + $f_half}]
@@ -516,7 +510,7 @@ foreach {net k xe y} [list clear 1 [expr {$f_left + 0.3}] $y_clear \
 # timer segment: right end to the top dummy, left end along the top of the
 # capacitor and down to its track
 set y_timer [seg $ya_f $filter_nx $timer_k]
-set xe [expr {$xa_f + $filter_l / 2.0 + 0.9975}]
+set xe [expr {$xa_f + $f_contact}]
 rect li [expr {$xe - 0.5}] $y_timer [expr {$xe + 0.5}] [seg $ya_f $filter_nx [expr {$filter_nx - 1}]]
 set xe [expr {$f_left + 0.3}]
 via via1 $xe $y_timer

@@ -71,7 +71,7 @@ Returns near the threshold were also run with 10 fixed-seed mismatch samples at 
 
 A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.15 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.58 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one whole STOP but comes up to 0.87 ns late.
 
-A copy of the clamp's trigger current runs along the core to amprel_stop, where it sets the overload flag OVL. OVL is held while STOP is high and falls once STOP has ended and the minimum-width timer has recharged, 3.6 to 8.6 ns after the fall of STOP (`make walk-sweep`, extracted core), later for larger returns because the trigger current decays slowly after them. A TDC that captures OVL at the fall of STOP therefore reads it with hold time to spare, and OVL is low again well before the STOP of a return 20 ns later ends. The flag marks the returns whose STOP width no longer rises with amplitude (section Walk correction). It is set from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot (`make walk-sweep`). OVL is valid while READY is high. In power-down the flag's reference sink is cut, because the mirror's leakage through it would draw about 1 uA at ff_hot, so OVL goes high. It clears once the chain has settled in the next window, before READY.
+A copy of the clamp's trigger current runs along the core to amprel_stop, where it sets the overload flag OVL. OVL is held while STOP is high and falls once STOP has ended and the minimum-width timer has recharged, 3.6 to 8.5 ns after the fall of STOP (`make walk-sweep`, extracted core), later for larger returns because the trigger current decays slowly after them. A TDC that captures OVL at the fall of STOP therefore reads it with hold time to spare, and OVL is low again well before the STOP of a return 20 ns later ends. The flag marks the returns whose STOP width no longer rises with amplitude (section Walk correction). It is set from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot (`make walk-sweep`). OVL is valid while READY is high. In power-down the flag's reference sink is cut, because the mirror's leakage through it would draw about 1 uA at ff_hot, so OVL goes high. It clears once the chain has settled in the next window, before READY.
 
 ### End of a window
 
@@ -253,37 +253,37 @@ The walk is the spread of the delay, largest less smallest, over the returns fro
 <!-- walk tables: written by make walk-sweep from doc/data/walk_sweep.csv -->
 | Amplitude | tt width (ns) | tt delay (ns) | ss_cold width (ns) | ss_cold delay (ns) | ss_hot width (ns) | ss_hot delay (ns) | ff_cold width (ns) | ff_cold delay (ns) | ff_hot width (ns) | ff_hot delay (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 3 uA | 2.467 | 3.181 | 2.725 | 3.952 | 2.521 | 3.789 | 2.396 | 2.845 | 2.316 | 3.490 |
-| 4 uA | 2.729 | 2.741 | 2.847 | 3.343 | 2.788 | 3.261 | 2.646 | 2.369 | 2.492 | 2.696 |
-| 5 uA | 2.945 | 2.528 | 3.016 | 3.078 | 3.017 | 3.016 | 2.889 | 2.152 | 2.803 | 2.408 |
-| 7 uA | 3.241 | 2.297 | 3.260 | 2.799 | 3.322 | 2.752 | 3.225 | 1.925 | 3.238 | 2.123 |
-| 10 uA | 3.549 | 2.119 | 3.509 | 2.586 | 3.623 | 2.548 | 3.588 | 1.753 | 3.683 | 1.917 |
-| 15 uA | 3.914 | 1.964 | 3.811 | 2.403 | 3.963 | 2.371 | 4.051 | 1.607 | 4.249 | 1.745 |
-| 20 uA | 4.230 | 1.876 | 4.036 | 2.298 | 4.225 | 2.270 | 4.478 | 1.524 | 4.751 | 1.649 |
-| 30 uA | 4.819 | 1.771 | 4.454 | 2.174 | 4.709 | 2.151 | 5.248 | 1.428 | 5.615 | 1.539 |
-| 50 uA | 5.869 | 1.666 | 5.253 | 2.050 | 5.601 | 2.030 | 6.543 | 1.330 | 7.008 | 1.429 |
-| 70 uA | 6.949 | 1.609 | 6.229 | 1.983 | 6.605 | 1.965 | 7.710 | 1.278 | 7.063 OVL | 1.371 |
-| 100 uA | 4.909 OVL | 1.557 | 7.835 | 1.924 | 5.712 OVL | 1.907 | 4.199 OVL | 1.230 | 3.949 OVL | 1.318 |
-| 150 uA | 5.476 OVL | 1.508 | 5.716 OVL | 1.869 | 5.203 OVL | 1.852 | 5.031 OVL | 1.186 | 4.336 OVL | 1.269 |
-| 200 uA | 5.637 OVL | 1.479 | 6.380 OVL | 1.837 | 5.746 OVL | 1.818 | 6.094 OVL | 1.159 | 4.463 OVL | 1.239 |
-| 300 uA | 4.890 OVL | 1.446 | 5.663 OVL | 1.804 | 5.007 OVL | 1.786 | 4.523 OVL | 1.128 | 4.096 OVL | 1.206 |
-| 500 uA | 4.548 OVL | 1.417 | 5.340 OVL | 1.769 | 4.759 OVL | 1.747 | 4.006 OVL | 1.105 | 4.154 OVL | 1.179 |
-| 700 uA | 4.548 OVL | 1.397 | 5.276 OVL | 1.748 | 4.755 OVL | 1.724 | 3.922 OVL | 1.089 | 4.215 OVL | 1.159 |
-| 1 mA | 4.557 OVL | 1.385 | 5.252 OVL | 1.735 | 4.770 OVL | 1.710 | 3.927 OVL | 1.074 | 4.265 OVL | 1.144 |
-| 1.5 mA | 4.573 OVL | 1.373 | 5.245 OVL | 1.718 | 4.794 OVL | 1.693 | 3.941 OVL | 1.066 | 4.312 OVL | 1.131 |
-| 2 mA | 4.587 OVL | 1.363 | 5.243 OVL | 1.706 | 4.811 OVL | 1.681 | 3.952 OVL | 1.059 | 4.342 OVL | 1.121 |
-| 3 mA | 4.606 OVL | 1.350 | 5.236 OVL | 1.691 | 4.830 OVL | 1.666 | 3.964 OVL | 1.048 | 4.379 OVL | 1.106 |
-| 5 mA | 4.622 OVL | 1.333 | 5.215 OVL | 1.675 | 4.843 OVL | 1.648 | 3.976 OVL | 1.034 | 4.416 OVL | 1.090 |
+| 3 uA | 2.456 | 3.180 | 2.711 | 3.950 | 2.509 | 3.787 | 2.383 | 2.843 | 2.303 | 3.489 |
+| 4 uA | 2.725 | 2.740 | 2.839 | 3.341 | 2.783 | 3.259 | 2.642 | 2.368 | 2.486 | 2.695 |
+| 5 uA | 2.942 | 2.527 | 3.011 | 3.076 | 3.014 | 3.014 | 2.886 | 2.151 | 2.801 | 2.406 |
+| 7 uA | 3.238 | 2.296 | 3.257 | 2.797 | 3.320 | 2.750 | 3.223 | 1.923 | 3.236 | 2.122 |
+| 10 uA | 3.548 | 2.118 | 3.507 | 2.584 | 3.622 | 2.547 | 3.587 | 1.752 | 3.682 | 1.916 |
+| 15 uA | 3.914 | 1.963 | 3.810 | 2.401 | 3.962 | 2.370 | 4.051 | 1.606 | 4.249 | 1.744 |
+| 20 uA | 4.230 | 1.874 | 4.035 | 2.296 | 4.225 | 2.268 | 4.478 | 1.523 | 4.751 | 1.648 |
+| 30 uA | 4.819 | 1.770 | 4.453 | 2.173 | 4.709 | 2.149 | 5.248 | 1.426 | 5.615 | 1.538 |
+| 50 uA | 5.869 | 1.664 | 5.253 | 2.048 | 5.601 | 2.029 | 6.543 | 1.329 | 7.008 | 1.428 |
+| 70 uA | 6.950 | 1.607 | 6.229 | 1.981 | 6.606 | 1.964 | 7.710 | 1.277 | 7.063 OVL | 1.369 |
+| 100 uA | 4.909 OVL | 1.556 | 7.836 | 1.922 | 5.712 OVL | 1.905 | 4.199 OVL | 1.229 | 3.948 OVL | 1.317 |
+| 150 uA | 5.476 OVL | 1.507 | 5.716 OVL | 1.868 | 5.203 OVL | 1.850 | 5.031 OVL | 1.185 | 4.336 OVL | 1.267 |
+| 200 uA | 5.637 OVL | 1.478 | 6.381 OVL | 1.835 | 5.746 OVL | 1.817 | 6.094 OVL | 1.158 | 4.463 OVL | 1.238 |
+| 300 uA | 4.890 OVL | 1.444 | 5.662 OVL | 1.803 | 5.007 OVL | 1.785 | 4.523 OVL | 1.127 | 4.095 OVL | 1.205 |
+| 500 uA | 4.548 OVL | 1.416 | 5.341 OVL | 1.767 | 4.759 OVL | 1.745 | 4.005 OVL | 1.104 | 4.154 OVL | 1.178 |
+| 700 uA | 4.548 OVL | 1.395 | 5.277 OVL | 1.746 | 4.755 OVL | 1.723 | 3.921 OVL | 1.088 | 4.215 OVL | 1.158 |
+| 1 mA | 4.556 OVL | 1.384 | 5.252 OVL | 1.733 | 4.770 OVL | 1.708 | 3.926 OVL | 1.073 | 4.265 OVL | 1.143 |
+| 1.5 mA | 4.573 OVL | 1.372 | 5.246 OVL | 1.716 | 4.794 OVL | 1.691 | 3.941 OVL | 1.065 | 4.312 OVL | 1.130 |
+| 2 mA | 4.587 OVL | 1.362 | 5.243 OVL | 1.705 | 4.810 OVL | 1.680 | 3.951 OVL | 1.058 | 4.342 OVL | 1.120 |
+| 3 mA | 4.605 OVL | 1.348 | 5.236 OVL | 1.689 | 4.830 OVL | 1.664 | 3.964 OVL | 1.046 | 4.379 OVL | 1.105 |
+| 5 mA | 4.622 OVL | 1.332 | 5.215 OVL | 1.673 | 4.843 OVL | 1.646 | 3.975 OVL | 1.033 | 4.416 OVL | 1.089 |
 
 | Corner | Walk, 5 uA to 5 mA (ns) | Residual, own table (ns) | Residual, tt table (ns) | No single STOP edge | Width does not rise | OVL from |
 |---|---|---|---|---|---|---|
 | tt | 1.195 | 0.273 | 0.273 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
-| ss_cold | 1.403 | 0.226 | 0.461 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 150 uA |
-| ss_hot | 1.368 | 0.348 | 0.453 | none | 150 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
-| ff_cold | 1.118 | 0.240 | 0.223 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
-| ff_hot | 1.318 | 0.281 | 0.359 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 70 uA |
+| ss_cold | 1.403 | 0.228 | 0.459 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 150 uA |
+| ss_hot | 1.368 | 0.347 | 0.453 | none | 150 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
+| ff_cold | 1.118 | 0.240 | 0.224 | none | 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 100 uA |
+| ff_hot | 1.317 | 0.280 | 0.358 | none | 100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA | 70 uA |
 
-The shortest STOP of the sweep was 2.316 ns wide, for 3 uA at ff_hot.
+The shortest STOP of the sweep was 2.303 ns wide, for 3 uA at ff_hot.
 
 Among the returns of one flag value the width does not rise with amplitude at tt (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_cold (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ss_hot (150 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_cold (300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), ff_hot (100 uA, 150 uA, 200 uA, 300 uA, 500 uA, 700 uA, 1 mA, 1.5 mA, 2 mA, 3 mA, 5 mA), so the table is ambiguous there. Those amplitudes are left out of the tables that the residuals use, and their widths are read as those of narrower returns.
 <!-- end of walk tables -->

@@ -10,7 +10,7 @@ The clamp's own trigger current now tells the two apart. A copy of it (Xovl in a
 | copy 1 to 3 (w=6), mirror 1 to 4 | 100 uA, 150 uA at ss_cold, 70 uA at ff_hot | 2.4 to 12.8 ns | the clamp's slow tail on clg kept the flag set long after STOP |
 | copy 1 to 3, mirror 1 to 1 | 100 uA at tt, ff_cold and ff_hot, 150 uA at ss_cold and ss_hot | 0.5 to 5.2 ns | 100 uA at ss_hot, whose width falls, left unflagged |
 | copy 1 to 3, mirror 1 to 2 | 100 uA at tt, ss_hot and ff_cold, 150 uA at ss_cold, 70 uA at ff_hot | 0.5 to 8.6 ns | kept, each corner flagged from where its width falls |
-| the same, with the timer's weaker pull-up (doc/notes/stop-floor-operating-point.md) | the same | 3.6 to 8.6 ns | as kept, recorded by `make walk-sweep` |
+| the same, with the timer's weaker pull-up (doc/notes/stop-floor-operating-point.md) | the same | 3.6 to 8.5 ns | as kept, recorded by `make walk-sweep` |
 
 The figures are from the walk testbench on the extracted core (returns of 50 uA to 5 mA at the five corners). Before that, a copy of a fifth (w=0.42) into a standard-threshold diode set the flag only at 5 mA even on the schematic, where the line has no wiring capacitance.
 
