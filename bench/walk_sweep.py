@@ -40,6 +40,13 @@ def read_figures(path):
     return figures
 
 
+def run_cells(figures):
+    """Edges, delay, width and flag of one run as record cells, empty where no STOP was measured."""
+    return [str(int(figures["edges"])),
+            *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns")),
+            str(int(figures["ovl"])) if "ovl" in figures else ""]
+
+
 def collect(runs, amplitudes, corners=CORNERS):
     """One row for each corner and amplitude, from the post log of every run of the walk bench."""
     folder = pathlib.Path(runs) / "spec" / "walk"
@@ -59,9 +66,7 @@ def collect(runs, amplitudes, corners=CORNERS):
             if len(matches) != 1:
                 raise ValueError(f"{folder} holds {len(matches)} runs of {amplitude:g} uA at {corner}")
             figures = matches[0]
-            rows.append([corner, f"{amplitude:.4g}", str(int(figures["edges"])),
-                         *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns")),
-                         str(int(figures["ovl"])) if "ovl" in figures else ""])
+            rows.append([corner, f"{amplitude:.4g}", *run_cells(figures)])
     return rows
 
 
@@ -86,9 +91,7 @@ def collect_samples(runs, amplitudes, samples, corners=CORNERS):
                     raise ValueError(f"{folder} holds {len(matches)} runs of {amplitude:g} uA at {corner}, "
                                      f"sample {sample}")
                 figures = matches[0]
-                rows.append([corner, f"{amplitude:.4g}", str(sample), str(int(figures["edges"])),
-                             *(f"{figures[name]:.6g}" if name in figures else "" for name in ("delay_ns", "width_ns")),
-                             str(int(figures["ovl"])) if "ovl" in figures else ""])
+                rows.append([corner, f"{amplitude:.4g}", str(sample), *run_cells(figures)])
     if sum(len(value) for value in found.values()) != len(rows):
         raise ValueError(f"{folder} holds runs of other amplitudes or samples")
     return rows
