@@ -40,11 +40,11 @@ amprel_afe, the path from IN to STOP, is drawn by layout/amprel_afe.tcl from the
 
 ![amprel_afe layout](doc/amprel_afe_layout.png)
 
-The core measures 293.9 um by 44.0 um (12,932 um2), and signoff extracts 886 fF of wiring capacitance from it. amprel_stop's minimum-width timer and the overload flag's receiver and latch grew the back region by 30 um, and the flag's sense line runs on met4 over the VSS rail from the clamp's mirror to amprel_stop. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
+The core measures 292.6 um by 44.0 um (12,875 um2), and signoff extracts 881 fF of wiring capacitance from it. amprel_stop's minimum-width timer and the overload flag's receiver and latch grew the back region by 29 um, and the flag's sense line runs on met4 over the VSS rail from the clamp's mirror to amprel_stop. doc/amprel_afe_layout.png is drawn from the GDS by layout/snapshot.py (`make doc/amprel_afe_layout.png`).
 
 ## Results
 
-The figures below come from the CI run on a clean clone at commit 32fecfe, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
+The figures below come from the CI run on a clean clone at commit d3f1a80, on an 8-core machine with nothing else running. In every testbench but loops, amprel_afe is the netlist that signoff extracted from the drawn core, while the bias, the LDO and the routed sequencer are their SPICE netlists, so signoff prints these rows as met on the schematic. The loop rows break each loop in the children's schematics with the extracted wiring of the core as estimates, so they remain schematic figures. The pulse rows ran 20 fixed-seed mismatch samples at each corner. The worst corner is the one that comes closest to the limit. signoff/amprel.toml ended SIGNOFF OPEN, with the project rows recovery_settle and recovery_70u_late as its open items (signoff/pending), and every row of the specification met. The datasheet (doc/datasheet.md) gives the minimum, typical and maximum of every figure.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -57,12 +57,12 @@ The figures below come from the CI run on a clean clone at commit 32fecfe, on an
 | Whole circuit, STOP edges while READY is low, a 300 uA return 1.2 ns before the fall of EN_RANGE included | 0 | 0 | 0 |
 | Self-biased stages settled after LDO_EN | 1600 ns or less | 688 ns | 720 ns (ff_hot) |
 | Active supply current | 1.2 mA or less at tt | 0.470 mA | |
-| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.412 uA (ff_hot) |
+| Power-down current, CLK running | 2 uA or less at ff_hot | | 0.410 uA (ff_hot) |
 | LDO loop phase margin (schematic) | 45 deg or more | 78.7 deg | 71.3 deg (ss_cold) |
 | Booster loop phase margin (schematic) | 45 deg or more | 104 deg | 98.9 deg (ff_cold) |
 | Gain stage loop phase margin (schematic) | 45 deg or more | 90.3 deg | 90.3 deg (tt) |
 | False STOP edges with 20 mV of 125 MHz ripple on VDD (stretch) | 0 | 0 | 0 at every corner |
-| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.034 ns | 0.034 ns (tt) |
+| Model STOP delay for a 5 uA return against the extracted core | 0.3 ns or less | 0.026 ns | 0.038 ns (ff_hot) |
 | Sequencer testbench failures (283 cases) | 0 | 0 | |
 | Sequencer outputs unknown after reset | 0 | 0 | |
 | Flow setup slack, slow and fast corners, 5% derate | 0 ns or more | 2.463 ns | |
@@ -82,13 +82,13 @@ The project's own rows on the recovery testbench, in the same run:
 | Added delay of the 5 uA return, 30 ns after 1 mA | 0.3 ns or less | -0.12 to 0.11 ns |
 | STOP edges, 5 uA return 30 ns after a 70 uA return | exactly 1 | 1 |
 | Added delay of the 5 uA return, 30 ns after 70 uA | 0.3 ns or less | 0.42 to 0.87 ns, missed at every corner |
-| Shortest STOP pulse, 30 ns pairs and 5 mA | 1 ns or more | 2.33 to 2.74 ns |
+| Shortest STOP pulse, 30 ns pairs and 5 mA | 1 ns or more | 2.31 to 2.73 ns |
 | Highest voltage of IN, returns up to 5 mA | 1.95 V or less | 1.12 to 1.39 V |
-| Shaper input from its rest, 30 ns after a 1 mA return | 20 mV or less | 1.7 to 29.2 mV, missed at ff_hot |
-| Shortest STOP pulse, returns of 2.5 to 4 uA alone | 1 ns or more | 2.30 to 2.72 ns |
-| Shortest STOP pulse, 3.5 and 2.5 uA returns 40 ns after 300 uA | 1 ns or more | 2.33 to 2.75 ns |
+| Shaper input from its rest, 30 ns after a 1 mA return | 20 mV or less | 1.7 to 29.3 mV, missed at ff_hot |
+| Shortest STOP pulse, returns of 2.5 to 4 uA alone | 1 ns or more | 2.29 to 2.72 ns |
+| Shortest STOP pulse, 3.5 and 2.5 uA returns 40 ns after 300 uA | 1 ns or more | 2.30 to 2.74 ns |
 | STOP edges, 3.5 uA return 40 ns after a 300 uA return | exactly 1 | 1 |
-| Added delay of that 3.5 uA return | 0.3 ns or less | -0.05 to 0.29 ns |
+| Added delay of that 3.5 uA return | 0.3 ns or less | -0.05 to 0.28 ns |
 | Stretch: STOP edges of the 5 uA return 20 ns after 300 uA and 1 mA | exactly 1 | 1 |
 | Stretch: added delay of those returns | 0.3 ns or less | 0.00 to 0.58 ns, missed at ss_cold |
 | Stretch: shortest STOP of those pairs | 1 ns or more | 2.63 to 2.89 ns |
@@ -103,35 +103,35 @@ The other project rows held at every corner:
 | STOP pulses shorter than 1 ns, mask testbench | 0 | 0 |
 | STOP after the mask closed, mask testbench | 0 | 0 |
 | STOP or MASK high after a reset from both forced high, mask testbench | 0 | 0 |
-| Fall of EN_RANGE to STOP low | 40 ns or less | 4.3 to 6.4 ns |
-| Fall of EN_RANGE to READY low | 40 ns or less | 6.2 to 9.6 ns |
+| Fall of EN_RANGE to STOP low | 40 ns or less | 4.2 to 6.4 ns |
+| Fall of EN_RANGE to READY low | 40 ns or less | 6.1 to 9.6 ns |
 | READY low after STOP low | 0 ns or more | 1.8 to 3.2 ns |
 | READY after the last written count of 200 | 200 to 203 cycles | 201.7 to 202.0 cycles |
 | First return after READY | 45 to 55 ns | 49.9 to 52.3 ns |
 | Model threshold as a return amplitude | 1.5 to 5 uA | 2.53 to 2.82 uA |
-| Model threshold against the extracted core's, both found by a search | 10% or less | -1.9 to +1.5% |
+| Model threshold against the extracted core's, both found by a search | 10% or less | -2.3 to +1.5% |
 | Cells between the CLK pin and its clock gate (R11) | 0 | 0 |
 
-The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 323 MHz, an input impedance of 431 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.56 ns at 5 uA and 1.46 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.34 uA at tt and at 2.10 to 3.07 uA over every corner and mismatch sample, and the model testbench's search of the extracted core put it at 2.51 uA at tt and 2.51 to 2.88 uA over the corners. The plan's bandwidth floor of 250 MHz is missed at ff_hot (243 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
+The same run printed these figures at tt: midband transimpedance 101.4 dBohm at 30 MHz, a band from 3.4 MHz to 323 MHz, an input impedance of 431 ohm at 150 MHz, VLDO 1.404 V, and STOP delays of 2.55 ns at 5 uA and 1.46 ns at 300 uA. The threshold referred to the input is estimated by the pulse testbench at 2.34 uA at tt and at 2.12 to 3.07 uA over every corner and mismatch sample, and the model testbench's search of the extracted core put it at 2.51 uA at tt and 2.51 to 2.88 uA over the corners. The plan's bandwidth floor of 250 MHz is missed at ff_hot (243 MHz), its threshold window of 2.2 to 3.0 uA at ss_cold and ff_hot, and its loop gain of 3 for gain 1 at ss_cold (2.69), and these misses are listed in signoff/pending. The crossed corners are recorded in doc/crossed_corners.md. The model is described in doc/model.md, the sequencer in doc/sequencer.md and its flow in doc/flow.md.
 
 ## CPU time
 
-The CI run at commit 32fecfe took 108 CPU minutes of user time and 25.1 minutes of wall time (`time bash .ci/run` on a clean clone with an empty HOME), with up to eight runs side by side. The run at commit 685fe40, one change earlier, took 114 CPU minutes and 26.6 minutes, and the release's run at e627e93 took 140 CPU minutes, most of the difference being the wake runs (12.5 minutes each here against 18.6 there). A CI machine of 2 cores needs about 60 minutes. The times below are the wall time of each run at 32fecfe, on one thread each, taken from the times of its files.
+The CI run at commit d3f1a80 took 95 CPU minutes of user time and 21.1 minutes of wall time (`time bash .ci/run` on a clean clone beside the project), with up to eight runs side by side. Runs of nearly the same tree at 32fecfe and 685fe40 took 108 and 114 CPU minutes, and the release's run at e627e93 took 140, most of the difference being the wake runs (11 minutes each here against 18.6 there). A CI machine of 2 cores needs about 50 minutes. The times below are the wall time of each run at d3f1a80, on one thread each, taken from the times of its files.
 
 | Run | Runs | Time a run | Total |
 |---|---|---|---|
-| wake testbench | 5 | 12.5 min | 66.1 min |
-| pulse testbench | 105 | 8 s | 14.3 min |
-| model testbench | 5 | 84 s | 6.8 min |
-| recovery testbench | 5 | 68 s | 5.6 min |
-| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 4.8 min |
-| mask testbench | 5 | 30 s | 2.5 min |
+| wake testbench | 5 | 11.0 min | 58.5 min |
+| pulse testbench | 105 | 7 s | 13.7 min |
+| model testbench | 5 | 79 s | 6.4 min |
+| recovery testbench | 5 | 66 s | 5.4 min |
+| planted faults of signoff/amprel.toml (model testbench at five corners, sequencer and loops) | 3 | | 3.0 min |
 | `make flow` (once, before signoff) | 1 | about 2.5 min | 2.5 min |
-| ripple testbench | 5 | 14 s | 1.2 min |
-| sequencer testbench | 1 | 30 s | 0.5 min |
-| loops testbench | 5 | 6 s | 0.5 min |
-| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 24 s | 0.4 min |
-| ac testbench | 5 | 2 s | 0.2 min |
+| mask testbench | 5 | 29 s | 2.4 min |
+| ripple testbench | 5 | 10 s | 0.9 min |
+| sequencer testbench | 1 | 29 s | 0.5 min |
+| loops testbench | 5 | 5 s | 0.4 min |
+| amprel_afe configuration (DRC, LVS, extraction, ac, layout fault) | 1 | 20 s | 0.3 min |
+| ac testbench | 5 | 3 s | 0.2 min |
 | flow testbench (timing of the routed run) and reset test | 2 | 2 s | 0.1 min |
 
 The wake testbench is listed first, so its five runs start first, and they set the wall time. It simulates about 2.1 us of the whole circuit with the routed sequencer, whose 1,638 transistors are most of the deck.

@@ -49,7 +49,7 @@ Larger or longer returns were not simulated, and the current density in the clam
 
 EN_RANGE rising opens the sequencer's clock gate. LDO_EN rises on the second CLK edge after it and powers up the LDO, the bias and the chain. The sequencer counts N edges and raises STOP_EN on edge N + 2. The mask latch takes STOP_EN once the shaper is idle, STOP is then live, and READY rises with the mask. With the default count of 200, READY comes about 202 cycles after EN_RANGE.
 
-The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 720 ns over the five corners (wake testbench, ff_hot, CI run at 32fecfe), and 788 ns in earlier runs of the same chain, so at 125 MHz the count must be 100 or more.
+The count must cover the chain's start-up. After LDO_EN the shaper input crosses its trip point more than once before the chain settles (twice within 200 ns at tt), and a mask opened between the crossings would pass the second one as a false STOP. The start-up lasted at most 720 ns over the five corners (wake testbench, ff_hot, CI run at d3f1a80), and 788 ns in earlier runs of the same chain, so at 125 MHz the count must be 100 or more.
 
 ### Detection
 
@@ -104,7 +104,7 @@ Every figure below comes from the sign-off testbenches at the five corners of th
 
 amprel_afe, the path from the bump node to STOP, is the netlist extracted from its drawn layout. The bias, the LDO and the routed sequencer are their SPICE netlists, and the loop phase margins are taken on the schematics of the blocks with the extracted wiring of the core as estimates. The input returns are trapezoids with 0.5 ns edges and 2.5 ns at half height, through a 0.4 pF detector and the bump.
 
-The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit 32fecfe. Typical is tt, and each extreme names its corner.
+The tables of electrical characteristics, recovery, timing, supply currents and model agreement were written by doc/plots/characteristics.py from the signoff run of the CI run on a clean clone at commit d3f1a80. Typical is tt, and each extreme names its corner.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The tables of electrical characteristics, recovery, timing, supply currents and 
 
 The pulse testbench also ran 20 mismatch samples at each corner. All 100 gave no STOP edge for 1.5 uA and exactly one for 5 uA and 300 uA.
 
-The threshold referred to the input lies between 2.4 uA, which gave no STOP, and 2.5 uA, which gave one 4.06 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The model testbench's search of the extracted core puts it at 2.51 uA at tt and at 2.51 to 2.88 uA over the corners. The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.34 uA at tt and at 2.10 to 3.07 uA over every corner and mismatch sample. The model's own threshold lies within 1.9 % of the core's at every corner (section Model).
+The threshold referred to the input lies between 2.4 uA, which gave no STOP, and 2.5 uA, which gave one 4.06 ns after its half height, on the extracted core at tt (transistor points of `make model-sweep`, doc/data/model_sweep.csv). The model testbench's search of the extracted core puts it at 2.51 uA at tt and at 2.51 to 2.88 uA over the corners. The pulse testbench estimates it from the shaper's rest level, trip point and 5 uA peak at 2.34 uA at tt and at 2.12 to 3.07 uA over every corner and mismatch sample. The model's own threshold lies within 2.4 % of the core's at every corner (section Model).
 
 ## Recovery after large returns
 
@@ -142,16 +142,16 @@ The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA r
 | Added delay, 5 uA return 30 ns after 70 uA | 0.42 (ss_cold) | 0.49 | 0.87 (ff_hot) | ns |
 | Added delay, 5 uA return 20 ns after 300 uA | 0.08 (ff_hot) | 0.20 | 0.58 (ss_cold) | ns |
 | Added delay, 5 uA return 20 ns after 1 mA | -0.00 (ff_cold) | 0.08 | 0.43 (ss_cold) | ns |
-| STOP pulse width, shortest, 30 ns pairs and 5 mA | 2.33 (ff_hot) | 2.47 | 2.74 (ss_cold) | ns |
-| Shaper input from rest, 30 ns after 1 mA | 1.7 (ss_cold) | 5.8 | 29.2 (ff_hot) | mV |
+| STOP pulse width, shortest, 30 ns pairs and 5 mA | 2.31 (ff_hot) | 2.46 | 2.73 (ss_cold) | ns |
+| Shaper input from rest, 30 ns after 1 mA | 1.7 (ss_cold) | 5.8 | 29.3 (ff_hot) | mV |
 | STOP edges, 5 mA return | 1 | 1 | 1 |  |
 | Highest IN, 5 mA return | 1.12 (ff_cold) | 1.29 | 1.39 (ss_hot) | V |
 | STOP edges, 10 mA return | 1 | 1 | 1 |  |
 | Highest IN, 10 mA return | 1.43 (ff_cold) | 1.69 | 1.86 (ss_hot) | V |
-| STOP pulse width, shortest, 2.5 to 4 uA alone | 2.30 (ff_hot) | 2.45 | 2.72 (ss_cold) | ns |
-| STOP pulse width, shortest, 2.5 and 3.5 uA 40 ns after 300 uA | 2.33 (ff_hot) | 2.48 | 2.75 (ss_cold) | ns |
+| STOP pulse width, shortest, 2.5 to 4 uA alone | 2.29 (ff_hot) | 2.43 | 2.72 (ss_cold) | ns |
+| STOP pulse width, shortest, 2.5 and 3.5 uA 40 ns after 300 uA | 2.30 (ff_hot) | 2.47 | 2.74 (ss_cold) | ns |
 | STOP edges, 3.5 uA return 40 ns after 300 uA | 1 | 1 | 1 |  |
-| Added delay, 3.5 uA return 40 ns after 300 uA | -0.05 (ss_cold) | 0.19 | 0.29 (ff_hot) | ns |
+| Added delay, 3.5 uA return 40 ns after 300 uA | -0.05 (ss_cold) | 0.18 | 0.28 (ff_hot) | ns |
 <!-- end of recovery table -->
 
 The 20 ns pairs and the 10 mA return are stretch targets of the project. The shaper input is within the project's 20 mV of its rest 30 ns after a 1 mA return at every corner but ff_hot (signoff/pending, doc/notes/recovery-after-overload.md), and the offset left there moves the 5 uA return's STOP by at most 0.11 ns. The 70 uA pair misses the project's 0.3 ns at every corner (signoff/pending). Every return of 2.5 to 4 uA that gave a STOP, alone or 40 ns after 300 uA, gave one of 2.3 ns or more.
@@ -222,21 +222,21 @@ The wake testbench writes 37 and then 200, opens a window, sends a 5 uA return 5
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
-| STOP delay, 5 uA return | 2.18 (ff_cold) | 2.56 | 3.10 (ss_cold) | ns |
+| STOP delay, 5 uA return | 2.18 (ff_cold) | 2.55 | 3.10 (ss_cold) | ns |
 | STOP delay, 300 uA return | 1.16 (ff_cold) | 1.46 | 1.81 (ss_cold) | ns |
 | Walk, 5 uA against 300 uA | 1.02 (ff_cold) | 1.09 | 1.29 (ss_cold) | ns |
-| STOP pulse width, shortest | 2.80 (ff_hot) | 2.93 | 3.01 (ss_hot) | ns |
+| STOP pulse width, shortest | 2.80 (ff_hot) | 2.92 | 3.00 (ss_hot) | ns |
 | Start-up, LDO_EN to settled chain | 678 (ss_cold) | 688 | 720 (ff_hot) | ns |
 | READY after EN_RANGE, count of 200 | 201.7 (ff_cold) | 201.8 | 202.0 (ss_cold) | cycles |
-| EN_RANGE fall to STOP low | 4.3 (ff_hot) | 5.2 | 6.4 (ss_cold) | ns |
-| EN_RANGE fall to READY low | 6.2 (ff_hot) | 7.5 | 9.6 (ss_cold) | ns |
-| STOP low to READY low | 1.8 (ff_cold) | 2.3 | 3.2 (ss_cold) | ns |
+| EN_RANGE fall to STOP low | 4.2 (ff_hot) | 5.2 | 6.4 (ss_cold) | ns |
+| EN_RANGE fall to READY low | 6.1 (ff_hot) | 7.6 | 9.6 (ss_cold) | ns |
+| STOP low to READY low | 1.8 (ff_cold) | 2.4 | 3.2 (ss_cold) | ns |
 
 The wake testbench runs with a largest time step of 0.5 ns, so its end-of-window times are resolved to about 0.5 ns. An earlier run at ff_hot put MASK, the READY delay line, STOP and READY inside one solver step of 0.45 ns (doc/notes/wake-time-step-at-window-end.md), and READY then fell only 0.43 ns after STOP.
 
 ![STOP delay against return amplitude](datasheet_stop_delay.png)
 
-The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.02 ns of them at 5 uA, where its delay is fitted, and runs up to 0.13 ns late from 300 uA to 1 mA. On the sweep's grid it gives no STOP at 2.5 uA and one from 2.97 uA at every corner, where the extracted core gave one at 2.5 uA, and the model testbench puts its threshold within 1.9 % of the core's at every corner (section Model).
+The STOP delay against amplitude comes from the model with each corner's parameters, from 1.5 uA to 1 mA (`make model-sweep`, doc/data/model_sweep.csv, drawn by doc/plots/stop_delay.py). The points are the extracted core at tt from the same target. The model is within 0.02 ns of them at 5 uA, where its delay is fitted, and runs up to 0.13 ns late from 300 uA to 1 mA. On the sweep's grid it gives no STOP at 2.5 uA and one from 2.97 uA at every corner, where the extracted core gave one at 2.5 uA, and the model testbench puts its threshold within 2.4 % of the core's at every corner (section Model).
 
 ## Walk correction
 
@@ -312,7 +312,7 @@ Not swept: 300 uA returns, mismatch, the corners other than tt, ss_cold and ff_h
 | Parameter | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
 | Supply current, window open | 0.297 (ss_cold) | 0.469 | 0.688 (ff_hot) | mA |
-| Supply current, power-down, CLK running | 0.131 (ss_hot) | 0.176 | 0.412 (ff_hot) | uA |
+| Supply current, power-down, CLK running | 0.125 (ss_cold) | 0.174 | 0.410 (ff_hot) | uA |
 
 The active current is averaged over four CLK cycles after READY and before the first return, and the power-down current over ten CLK cycles with CLK running, once VLDO has fallen below 10 mV after a window. The specification bounds the active current at tt (1.2 mA) and the power-down current at ff_hot (2 uA). The power-down current includes the sequencer's clock gate input, the only gate that CLK reaches in power-down.
 
@@ -320,7 +320,7 @@ The active current is averaged over four CLK cycles after READY and before the f
 
 ![amprel_afe layout](amprel_afe_layout.png)
 
-amprel_afe measures 293.9 um by 44.0 um (12,932 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 886 fF of wiring capacitance. The overload flag's sense line runs on met4 over the VSS rail from the clamp's mirror in the input stage to amprel_stop, away from IN, the coupling capacitors and the summing nodes. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
+amprel_afe measures 292.6 um by 44.0 um (12,875 um2) and is drawn by layout/amprel_afe.tcl from the kit's Magic device generators. signoff found no DRC error with KLayout's deck or Magic's full rules, an LVS match, and 881 fF of wiring capacitance. The overload flag's sense line runs on met4 over the VSS rail from the clamp's mirror in the input stage to amprel_stop, away from IN, the coupling capacitors and the summing nodes. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a block of 60.3 um by 60.3 um with no routing violation, 2.46 ns of setup slack and 0.21 ns of hold slack at the slow and fast corners with a 5% derate (doc/flow.md). The bias and the LDO are not drawn yet.
 
 ## Model
 
@@ -328,11 +328,11 @@ model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the p
 
 | Corner | STOP delay, 5 uA, extracted core (ns) | STOP delay, 5 uA, model (ns) | Difference (ns) |
 |---|---|---|---|
-| tt | 2.533 | 2.567 | 0.034 |
-| ss_cold | 3.082 | 3.110 | 0.027 |
-| ss_hot | 3.019 | 3.033 | 0.014 |
-| ff_cold | 2.157 | 2.191 | 0.034 |
-| ff_hot | 2.412 | 2.411 | 0.001 |
+| tt | 2.532 | 2.558 | 0.026 |
+| ss_cold | 3.080 | 3.108 | 0.028 |
+| ss_hot | 3.017 | 3.026 | 0.009 |
+| ff_cold | 2.156 | 2.188 | 0.032 |
+| ff_hot | 2.410 | 2.372 | 0.038 |
 
 | Corner | Threshold, extracted core (uA) | Threshold, model (uA) | Difference |
 |---|---|---|---|
@@ -340,7 +340,7 @@ model/amprel.va is a Verilog-A model of the receive chain for OpenVAF with the p
 | ss_cold | 2.778 | 2.820 | +1.5 % |
 | ss_hot | 2.685 | 2.718 | +1.2 % |
 | ff_cold | 2.507 | 2.525 | +0.7 % |
-| ff_hot | 2.875 | 2.820 | -1.9 % |
+| ff_hot | 2.875 | 2.807 | -2.3 % |
 
 Both thresholds are found by a search of returns of 2.5 ns at half height, so they lie on the search's grid of about 1.7 % for the core and 0.3 % for the model.
 
