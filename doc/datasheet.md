@@ -1,6 +1,6 @@
 # Amprel receive-pixel front end
 
-Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA, and a sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
+Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA from VDD, while IBIAS keeps flowing, and a sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
 
 The input stage is a regulated cascode whose booster loop holds the input node. Two self-biased inverter gain stages follow through MIM coupling capacitors, then a shaper inverter drawn from the same unit devices as the second gain stage, so that an offset current into that stage sets the threshold and the trip points track over process. An LDO supplies the chain at 1.4 V. amprel_stop restores the shaper output to 1.8 V, holds every STOP for a minimum time, latches the overload flag OVL from a copy of the input clamp's trigger current, and holds the STOP mask latch, which changes only while STOP is low.
 
@@ -20,7 +20,7 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | IN | input | analog | APD anode through the bump, current flowing into the pin |
-| IBIAS | input | analog | 10 uA reference current pushed into the pin |
+| IBIAS | input | analog | 10 uA reference current pushed into the pin, flowing at all times, between windows too |
 | VDD | supply | 1.71 to 1.89 V | only supply pin |
 | VSS | ground | 0 V | |
 | CLK | input | 1.8 V CMOS | 125 MHz, free-running, also between windows |
@@ -37,11 +37,11 @@ The input stage is a regulated cascode whose booster loop holds the input node. 
 | Parameter | Rating | Basis |
 |---|---|---|
 | Voltage on IN | 1.95 V | gate oxide of the booster, a 1.8 V low-threshold nfet whose gate is IN |
-| Return current into IN | 10 mA, 2.5 ns at half height | one STOP edge and IN at 1.86 V or less at every corner (recovery testbench, extracted core, CI run) |
+| Return current into IN | 10 mA, 2.5 ns at half height, with the chain enabled (LDO_EN high) | one STOP edge and IN at 1.86 V or less at every corner (recovery testbench, extracted core, CI run) |
 | VDD | 1.71 to 1.89 V | range of the specification, every figure of this datasheet |
 | Temperature | -20 to 85 C | range of the specification |
 
-Larger or longer returns were not simulated, and the current density in the clamp's wiring was not checked.
+With the chain powered down (LDO_EN low), a 10 mA return drives IN above 1.95 V, so this rating fails in power-down. Larger or longer returns were not simulated, and the current density in the clamp's wiring was not checked.
 
 ## Operation
 
@@ -69,7 +69,7 @@ Returns near the threshold were also run with 10 fixed-seed mismatch samples at 
 
 ### Large returns
 
-A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. The clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA, and it lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.15 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.58 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one whole STOP but comes up to 0.87 ns late.
+A return above about 50 uA turns the common-gate device of the input stage off, so IN rises and the booster drives GB low. The input clamp then sinks the return from IN. It is a low-threshold pfet from IN gated by GB, helped by a pfet from VLDO that conducts once GB has fallen about 0.3 V, and its current is mirrored fifteen times into an nfet on IN. With the chain enabled, the clamp holds IN at 1.4 V or less for 5 mA and 1.9 V or less for 10 mA. In power-down VLDO is 0 V and the helper pfet conducts nothing, so a 10 mA return drives IN above 1.95 V. The clamp lets go only when IN is back near its rest. The RGC output and the gain stages are driven to their rails while the return lasts, and the coupling capacitors take charge that they give back over about 50 ns. A 5 uA return 30 ns after a 300 uA or 1 mA return still gives one whole STOP, at most 0.15 ns later than alone, and a 5 uA return 20 ns after one is taken up to 0.58 ns late (recovery testbench, extracted core, section Recovery after large returns). Returns of 50 to 150 uA recover worst, because they stop the common-gate device but do not turn the clamp on, so IN is discharged by the input sink alone. A 5 uA return 30 ns after 70 uA still gives one whole STOP but comes up to 0.87 ns late.
 
 A copy of the clamp's trigger current runs along the core to amprel_stop, where it sets the overload flag OVL. OVL is held while STOP is high and falls once STOP has ended and the minimum-width timer has recharged, 3.6 to 8.5 ns after the fall of STOP (`make walk-sweep`, extracted core), later for larger returns because the trigger current decays slowly after them. A TDC that captures OVL at the fall of STOP therefore reads it with hold time to spare, and OVL is low again well before the STOP of a return 20 ns later ends. The flag marks the returns whose STOP width no longer rises with amplitude (section Walk correction). It is set from 100 uA at tt, ss_hot and ff_cold, from 150 uA at ss_cold and from 70 uA at ff_hot (`make walk-sweep`). OVL is valid while READY is high. In power-down the flag's reference sink is cut, because the mirror's leakage through it would draw about 1 uA at ff_hot, so OVL goes high. It clears once the chain has settled in the next window, before READY.
 
@@ -129,7 +129,7 @@ The threshold referred to the input lies between 2.4 uA, which gave no STOP, and
 
 ## Recovery after large returns
 
-The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA return 30 ns after a 300 uA, a 1 mA and a 70 uA return, a 5 mA return, the same pairs 20 ns apart, and a 10 mA return. It then sends returns of 2.5, 3, 3.5 and 4 uA alone, 100 ns apart, and a 3.5 uA and a 2.5 uA return 40 ns after a 300 uA return. The added delay is the STOP delay of the second return less that of the same return alone. The shaper input is compared with its rest level 30 ns after the start of the 1 mA return, just before the 5 uA return reaches it. The table comes from the extracted core at the five corners, with no mismatch.
+The recovery testbench sends a 5 uA return alone as the reference, then a 5 uA return 30 ns after a 300 uA, a 1 mA and a 70 uA return, a 5 mA return, the same pairs 20 ns apart, and a 10 mA return. It then sends returns of 2.5, 3, 3.5 and 4 uA alone, 100 ns apart, and a 3.5 uA and a 2.5 uA return 40 ns after a 300 uA return. The added delay is the STOP delay of the second return less that of the same return alone. The shaper input is compared with its rest level 30 ns after the start of the 1 mA return, just before the 5 uA return reaches it. The table comes from the extracted core at the five corners, with no mismatch and with LDO_EN and STOP_EN high throughout.
 
 <!-- recovery table -->
 | Parameter | Minimum | Typical | Maximum | Unit |
