@@ -1,6 +1,6 @@
 # Amprel
 
-Amprel is the receive-pixel front end of a linear-mode InGaAs APD flash-lidar readout chip, built as a hard macro on SKY130. It takes the anode current of one avalanche photodiode through an indium bump and gives one clean STOP edge for each return to the time-to-digital converter (TDC) behind it. A 5 uA, 2.5 ns pulse must give exactly one STOP edge, 1.5 uA must give none, and 300 uA must still give exactly one. The macro powers down between ranging windows and wakes in a set number of clock cycles. A weak return 30 ns after a return of up to 1 mA is still taken whole, and returns up to 10 mA keep the input node within the 1.95 V that its devices can take while the chain is enabled, and a 10 mA return into a powered-down chain exceeds it. Every STOP is a whole pulse of 1.35 ns or more that can clock the TDC's flip-flops, its width grows with the return's amplitude, and an overload flag (OVL) marks the large returns whose width no longer does.
+Amprel is the receive-pixel front end of a linear-mode InGaAs APD flash-lidar readout chip, built as a hard macro on SKY130. It takes the anode current of one avalanche photodiode through an indium bump and gives one clean STOP edge for each return to the time-to-digital converter (TDC) behind it. A 5 uA, 2.5 ns pulse must give exactly one STOP edge, 1.5 uA must give none, and 300 uA must still give exactly one. The macro powers down between ranging windows and wakes in a set number of clock cycles. A weak return 30 ns after a return of up to 1 mA is still taken whole. Returns up to 10 mA keep the input node within the 1.95 V that its devices can take while the chain is enabled, and a 10 mA return into a powered-down chain exceeds it. Every STOP is a whole pulse of 1.35 ns or more that can clock the TDC's flip-flops, its width grows with the return's amplitude, and an overload flag (OVL) marks the large returns whose width no longer does.
 
 The input stage is a regulated cascode (RGC), whose booster loop holds the input node and keeps the input pole far above the detector capacitance. A clamp on the input node, turned on by the booster on large returns and mirrored fifteen times, sinks the return and lets go only when the node is back near its rest. Two self-biased inverter gain stages follow, then a shaper inverter built from the same unit devices as the second gain stage, so that a DC offset current in that stage alone sets the detection threshold. amprel_stop restores the shaper output to 1.8 V, holds every STOP for a minimum time with an RC timer, and latches OVL from a copy of the clamp's trigger current. An LDO supplies the chain at 1.4 V, and a small sequencer, placed and routed by the stock OpenROAD flow, wakes the chain for each window and unmasks STOP after a programmable count. The RGC input with self-biased gain stages follows "ROIC of ladar based on large array InGaAs linear APD" (Infrared and Laser Engineering, 2020), section 1.3, and the STOP generation after the input stage follows "64x64 InGaAs/InP 3D imaging laser focal plane detector" (Infrared and Laser Engineering, 2018), section 1.3.
 

@@ -1,6 +1,6 @@
 # Amprel receive-pixel front end
 
-Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA from VDD, while IBIAS keeps flowing, and a sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
+Amprel is a hard macro on SKY130 that takes the anode current of one linear-mode InGaAs avalanche photodiode through an indium bump and gives one STOP edge for each return to the time-to-digital converter behind it. It is meant to be tiled under an APD array, one macro a pixel. A 5 uA return of 2.5 ns gives exactly one STOP edge, 1.5 uA gives none and 300 uA still gives one. Between ranging windows the macro powers down to well under 2 uA from VDD, while IBIAS keeps flowing. A sequencer clocked at 125 MHz wakes it for each window in a programmable number of cycles.
 
 The input stage is a regulated cascode whose booster loop holds the input node. Two self-biased inverter gain stages follow through MIM coupling capacitors, then a shaper inverter drawn from the same unit devices as the second gain stage, so that an offset current into that stage sets the threshold and the trip points track over process. An LDO supplies the chain at 1.4 V. amprel_stop restores the shaper output to 1.8 V, holds every STOP for a minimum time, latches the overload flag OVL from a copy of the input clamp's trigger current, and holds the STOP mask latch, which changes only while STOP is low.
 
